@@ -1,0 +1,187 @@
+import os
+import re
+import subprocess
+import sys
+
+import measure
+
+BITS = 7
+RESET_CODE = 54
+SIGN_FREQUENCY = 1e6
+SOURCE_RESISTANCE = "100k"
+SOURCE_CAPACITANCE = "1p"
+LOAD_RESISTANCE = "5k"
+BENCH_LEVEL = 0.3
+SWEEP = "ac dec 50 10k 100meg"
+TRAN_OPTIONS = (".options method=gear reltol=1e-4",)
+TRIM_RATIO = 1.0
+
+
+class BenchError(Exception):
+    pass
+
+
+class Corner:
+    """The corner that signoff hands a command bench, read from its environment."""
+
+    def __init__(self, environment=None):
+        environment = os.environ if environment is None else environment
+        try:
+            self.header_path = environment["SIGNOFF_HEADER"]
+            self.netlist_path = environment["SIGNOFF_NETLIST"]
+            self.directory = environment["SIGNOFF_DIR"]
+            self.vdd = float(environment["SIGNOFF_VDD"])
+            self.temp = float(environment["SIGNOFF_TEMP"])
+        except (KeyError, ValueError) as error:
+            raise BenchError(f"signoff environment incomplete: {error}") from error
+        self.name = environment.get("SIGNOFF_CORNER", "")
+        self.root = os.path.abspath(environment.get("SCABIQUAD_ROOT", os.getcwd()))
+        with open(self.header_path) as handle:
+            self.header_text = handle.read()
+        if not re.search(r"^\.temp\s", self.header_text, re.M) or not re.search(r"^\.param vdd=", self.header_text, re.M):
+            raise BenchError("header has no .temp or .param vdd line")
+
+    def header(self, temp=None, vdd=None):
+        text = self.header_text
+        if temp is not None:
+            text = re.sub(r"^\.temp\s.*$", f".temp {temp:g}", text, flags=re.M)
+        if vdd is not None:
+            text = re.sub(r"^\.param vdd=.*$", f".param vdd={vdd:g}", text, flags=re.M)
+        return text
+
+
+def code_bits(code):
+    if not 0 <= code < 2 ** BITS:
+        raise BenchError(f"code {code} out of range")
+    return [(code >> bit) & 1 for bit in range(BITS - 1, -1, -1)]
+
+
+def code_sources(code):
+    """Code pins driven from static levels through 1 kOhm, as from the SAR's bridges.
+
+    code None takes each bit from the parameter code, so that alterparam can step it."""
+    lines = []
+    if code is None:
+        lines.append(f".param code={RESET_CODE}")
+        levels = [f"{{vdd*(floor(code/{2 ** bit})-2*floor(code/{2 ** (bit + 1)}))}}" for bit in range(BITS - 1, -1, -1)]
+    else:
+        levels = ["{vdd}" if level else "0" for level in code_bits(code)]
+    for bit, value in zip(range(BITS - 1, -1, -1), levels):
+        lines.append(f"vcode{bit} codesrc{bit} 0 {value}")
+        lines.append(f"rcode{bit} codesrc{bit} code{bit} 1k")
+    return lines
+
+
+def filter_bench(corner, code, tone="dc 0 ac 1", loads=True, extra=()):
+    """The whole filter with its Norton input, its output loads and its code pins."""
+    lines = [
+        f".include {corner.netlist_path}",
+        f".include {corner.root}/spice/scabiquad.spice",
+        "vsupply vdd 0 {vdd}",
+        f"vbench vbench 0 {BENCH_LEVEL}",
+        f"itone vbench nin {tone}",
+        f"rsource nin vbench {SOURCE_RESISTANCE} noisy=0",
+        f"csource nin vbench {SOURCE_CAPACITANCE}",
+        "vsense_in nin iin 0",
+        "xdut iin lp bp hp code6 code5 code4 code3 code2 code1 code0 vdd 0 scabiquad",
+    ]
+    if loads:
+        for output in ("lp", "bp", "hp"):
+            lines.append(f"vsense_{output} {output} {output}_load 0")
+            lines.append(f"rload_{output} {output}_load vbench {LOAD_RESISTANCE} noisy=0")
+    lines += code_sources(code)
+    lines += list(extra)
+    return lines
+
+
+def deck(title, corner, body, control, temp=None, vdd=None, options=()):
+    return "\n".join(
+        [title, corner.header(temp, vdd)]
+        + list(options)
+        + list(body)
+        + [".control", "set num_threads=1"]
+        + list(control)
+        + [".endc", ".end", ""]
+    )
+
+
+def run(corner, name, text):
+    """Run one deck in the corner's folder; any ngspice error or missing output fails."""
+    path = os.path.join(corner.directory, name + ".sp")
+    log = os.path.join(corner.directory, name + ".log")
+    with open(path, "w") as handle:
+        handle.write(text)
+    result = subprocess.run(["ngspice", "-b", path], cwd=corner.directory, capture_output=True, text=True, timeout=1800)
+    with open(log, "w") as handle:
+        handle.write(result.stdout)
+        handle.write(result.stderr)
+    output = result.stdout + result.stderr
+    if result.returncode != 0:
+        raise BenchError(f"ngspice failed on {path} (exit {result.returncode}), see {log}")
+    for line in output.splitlines():
+        lowered = line.lower()
+        if lowered.startswith("error") or "simulation interrupted" in lowered or "timestep too small" in lowered:
+            raise BenchError(f"ngspice: {line.strip()} in {path}")
+    return output
+
+
+def ac_response(corner, code, name, temp=None, vdd=None):
+    """Pin currents of lp, bp, hp and iin over the sweep."""
+    data = os.path.join(corner.directory, name + ".txt")
+    control = [
+        SWEEP,
+        "set wr_singlescale",
+        f"wrdata {data} i(vsense_in) i(vsense_lp) i(vsense_bp) i(vsense_hp)",
+    ]
+    run(corner, name, deck(f"scabiquad ac {name}", corner, filter_bench(corner, code), control, temp, vdd))
+    frequency, vectors = measure.read_ac(data, ["iin", "lp", "bp", "hp"])
+    return frequency, {key: vectors[key] / vectors["iin"] for key in ("lp", "bp", "hp")}
+
+
+def f0_and_q(frequency, response):
+    f0 = measure.f0_from_lowpass(frequency, response["lp"])
+    return f0, measure.q_from_lowpass(frequency, response["lp"], f0), measure.q_from_bandpass(frequency, response["bp"], f0)
+
+
+def hp_gt_lp(corner, code, name, temp=None, vdd=None, ratio=1.0):
+    """The tester's decision at 1 MHz: |HP| above |LP| times ratio means f0 is low."""
+    data = os.path.join(corner.directory, name + ".txt")
+    control = [
+        f"ac lin 1 {SIGN_FREQUENCY:g} {SIGN_FREQUENCY:g}",
+        "set wr_singlescale",
+        f"wrdata {data} i(vsense_lp) i(vsense_hp)",
+    ]
+    run(corner, name, deck(f"scabiquad sign {name}", corner, filter_bench(corner, code), control, temp, vdd))
+    values = measure.read_single(data, 2)
+    return abs(values[1]) > ratio * abs(values[0])
+
+
+def successive_approximation(decide):
+    """The SAR's search: keep each trial bit while decide(code) says f0 is low."""
+    code = 0
+    for bit in range(BITS - 1, -1, -1):
+        trial = code | (1 << bit)
+        if decide(trial):
+            code = trial
+    return code
+
+
+def trim(corner, temp=27, vdd=1.2, ratio=1.0, prefix="trim"):
+    return successive_approximation(
+        lambda trial: hp_gt_lp(corner, trial, f"{prefix}_{trial:03d}", temp, vdd, ratio)
+    )
+
+
+def figures(values):
+    for name, value in values.items():
+        print(f"{name} = {value:.6g}")
+    sys.stdout.flush()
+
+
+def main(body):
+    """Run a command bench; any failure exits non-zero with no figure printed after it."""
+    try:
+        body(Corner())
+    except (BenchError, measure.MeasureError, OSError, subprocess.TimeoutExpired) as error:
+        print(f"bench failed: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,73 @@
+import os
+import re
+
+import khn
+import measure
+
+OFF_CURRENT = 50e-9
+
+
+def parse_show(text):
+    """MOS devices of `show all : vsat ids`, as {name: {parameter: value}}."""
+    devices = {}
+    names = []
+    for line in text.splitlines():
+        fields = line.split()
+        if not fields:
+            continue
+        if fields[0] == "device":
+            names = fields[1:]
+            for name in names:
+                devices.setdefault(name, {})
+        elif fields[0] in ("vsat", "ids") and names:
+            if len(fields) - 1 != len(names):
+                raise measure.MeasureError(f"show line does not match its devices: {line.strip()}")
+            for name, value in zip(names, fields[1:]):
+                if not value.startswith("?"):
+                    devices[name][fields[0]] = float(value)
+        elif fields[0] != "model":
+            names = []
+    mos = {name: values for name, values in devices.items() if "sg13_lv_" in name}
+    if not mos:
+        raise measure.MeasureError("no MOS devices in the operating point listing")
+    for name, values in mos.items():
+        if "vsat" not in values or "ids" not in values:
+            raise measure.MeasureError(f"{name}: vsat or ids missing")
+    return mos
+
+
+def saturated_devices(devices, exempt=()):
+    """Devices that carry current and are meant to be saturated."""
+    kept = {}
+    for name, values in devices.items():
+        if abs(values["ids"]) < OFF_CURRENT:
+            continue
+        if any(re.search(pattern, name) for pattern in exempt):
+            continue
+        kept[name] = values
+    return kept
+
+
+EXEMPT = ()
+
+
+def worst_margin(devices):
+    kept = saturated_devices(devices, EXEMPT)
+    if not kept:
+        raise measure.MeasureError("no saturated devices")
+    return min(values["vsat"] for values in kept.values())
+
+
+def ac_with_devices(corner, code, name, temp=None, vdd=None):
+    data = os.path.join(corner.directory, name + ".txt")
+    control = [
+        "op",
+        "show all : vsat ids",
+        khn.SWEEP,
+        "set wr_singlescale",
+        f"wrdata {data} i(vsense_in) i(vsense_lp) i(vsense_bp) i(vsense_hp)",
+    ]
+    output = khn.run(corner, name, khn.deck(f"scabiquad ac {name}", corner, khn.filter_bench(corner, code), control, temp, vdd))
+    devices = parse_show(output)
+    frequency, vectors = measure.read_ac(data, ["iin", "lp", "bp", "hp"])
+    return frequency, {key: vectors[key] / vectors["iin"] for key in ("lp", "bp", "hp")}, devices

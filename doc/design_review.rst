@@ -1,0 +1,59 @@
+Design review of the plan
+=========================
+
+The plan was read against the specification by reviewers who had no part in it, working concrete cases by hand and by script (no circuit simulation). Each finding below gives its failing case, its severity, the fix taken in the design or the reason for none, and the run that now covers it. No limit of the specification was eased.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 10 38 27 20
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - R1
+     - serious
+     - tt, 1.2 V, 27 C, no input. Current into an NMOS common-gate input lowers its drain current, so a CDTA that mirrors both inputs alike gives Iz = In - Ip. Both loops then carry three inversions, the filter has a real pole at +1.93 w0 and latches, while an AC run from an unstable balance can still look right.
+     - The p input reaches z through a PMOS and then an NMOS mirror, the n input through a PMOS mirror alone, so Iz = Ip - In.
+     - ``cdta_ac`` prints ``iz_ip_sign``; the transient ``trim`` bench latches with the wrong sign.
+   * - R2
+     - serious
+     - ss with resistor and capacitor at wcs, trimmed at 27 C and 1.2 V (code near 103), then 1.08 V and 125 C. Constant gm raises the overdrive as mobility falls. A transconductor stack sized at tt needs 1.11 to 1.29 V, and x-output sinks with 0.35 V Vdsat cannot sit under common-gate inputs at 0.25 to 0.35 V.
+     - The pair keeps about 0.2 V overdrive at tt. Tails, PMOS loads and mirrors and x-output sinks are sized near an inversion coefficient of 1. Common-gate inputs sit at 0.30 to 0.40 V.
+     - ``trim_pvt`` prints ``vds_margin_min_mv`` over its nine supply and temperature points, and rows ``f0_trimmed_low``, ``f0_trimmed_high`` and ``q_corners`` at the slow corner.
+   * - R3
+     - serious
+     - Any corner. Excess phase and finite z resistance both move the measured Q. With one pole per CDTA near 30 to 35 MHz, Q read from the band-pass bandwidth is 0.651 to 0.661 at tt.
+     - Each CDTA keeps an effective pole of at least 100 MHz at tt and 60 MHz at the slow corner, Rz at least 1 MOhm, and the damping ratio gL3/g3 is set from the typical simulation.
+     - Rows ``q_corners`` and ``q_mismatch``; ``cdta_ac`` prints ``pole_mhz`` and ``rz_mohm``.
+   * - R4
+     - serious
+     - ff or ss at the resistor and capacitor extremes, trimmed at 27 C, then 125 C and 1.08 V. The search stops 0 to 1 step low, the |HP| = |LP| point lies 0.6 to 1.3% below the LP 90 degree point, rppd drifts +2.05% and gm Rb of the core falls 1 to 2.8%, all with one sign, so -5 to -6.6% against -5%.
+     - The tester's comparison carries a threshold (``trim_ratio``) that centres the search, and the bias core compensates its temperature drift.
+     - Rows ``f0_trimmed_low`` and ``f0_trimmed_high`` at every corner; ``trim_pvt`` prints the trimmed code.
+   * - R5
+     - serious
+     - Any corner. A phase taken against the bench tone includes the pole of the source's 1 pF against the input's 1/gm (near 21 MHz), which reads f0 3.4% low and the CDTA bandwidth near 20 MHz.
+     - Every f0 is the LP phase against the current entering the ``iin`` pin, and ``cdta_ac`` takes Iz over the current entering p.
+     - Every f0 row, ``model_agreement`` and ``cdta_bandwidth``.
+   * - R6
+     - moderate
+     - tt, 27 C, code 0 to 1. At gm/Id near 10, gm follows about I^0.65, so the first step is about 1.25%, leaving 0.2 LSB for DNL.
+     - The range stays 0.49 to 1.69 times. The low bits use unit devices of several um2 and each switch scales with its bit's weight.
+     - Rows ``step``, ``span_low`` and ``span_high``.
+   * - R7
+     - moderate
+     - ss, 1.08 V, -40 C, resistor wcs, 5 uA peak at 100 kHz. The input bias falls to about 7.7 uA, and through the bench's 100 kOhm the p input adds 0.6 to 0.9% THD to the pair's 0.31%.
+     - The p input of every CDTA runs at twice the bias.
+     - Row ``thd`` at every corner.
+   * - R8
+     - moderate
+     - Stretch row, tt. X4's x- branch is outside the loop and puts its white noise on ``lp`` across 10 MHz, so the estimate is 53 to 57 dB, not 60 dB.
+     - The bench counts the filter's own noise only (noiseless source and load resistors), and the row stays printed with its analysis.
+     - Stretch row ``dynamic_range``.
+   * - R9
+     - not a fault
+     - A reviewer held that alterparam with reset draws a new mismatch sample at each step, so that a trim search would see a different die each time.
+     - None. With the kit's mismatch models and a fixed seed, a device current read before and after two alterparam and reset cycles was identical.
+     - ``q_mismatch`` searches in separate runs of one seed.

@@ -1,0 +1,38 @@
+import importlib
+import sys
+
+import pytest
+
+import khn
+
+
+@pytest.fixture
+def stability(monkeypatch):
+    monkeypatch.setattr(khn, "main", lambda body: None)
+    sys.modules.pop("stability", None)
+    return importlib.import_module("stability")
+
+
+NETLIST = """.subckt zload z vref ibias vdd vss
+XM1 d1 vref tail vss sg13_lv_nmos w=1u l=1u ng=1 m=1
+XM2 z z tail vss sg13_lv_nmos w=1u l=1u ng=1 m=1
+XM3 d1 d1 vdd vdd sg13_lv_pmos w=1u l=1u ng=1 m=1
+XM4 z d1 vdd vdd sg13_lv_pmos w=1u l=1u ng=1 m=1
+.ends
+"""
+
+
+def test_open_copy_moves_the_pair_gate(stability):
+    text = stability.open_copy(NETLIST, "zload")
+    assert text.startswith(".subckt zload_open zgate z vref ibias vdd vss")
+    assert "XM2 z zgate tail vss" in text
+    assert "XM1 d1 vref tail vss" in text
+
+
+def test_open_copy_needs_exactly_one_gate(stability):
+    with pytest.raises(khn.BenchError):
+        stability.open_copy(NETLIST.replace("XM1 d1 vref", "XM1 d1 z"), "zload")
+    with pytest.raises(khn.BenchError):
+        stability.open_copy(NETLIST.replace("XM2 z z", "XM2 z vref"), "zload")
+    with pytest.raises(khn.BenchError):
+        stability.open_copy(NETLIST, "zload_q")
