@@ -7,9 +7,9 @@ export PDK ?= ihp-sg13g2
 
 .PHONY: all netlists unit signoff test trim clean
 
-all: netlists
+all: netlists sar
 
-unit: all
+unit: all sar-test
 	python3 -m pytest -q tests
 
 signoff: all
@@ -32,6 +32,26 @@ $(BUILD)/xschem/%.spice: xschem/%.sch xschem/%.sym xschem/xschemrc
 	  --tcl 'set undo_type memory; set top_is_subckt 1' \
 	  -o $(BUILD)/xschem -N $*.spice $<
 	@grep -q '^\.subckt $* ' $@ || { echo "no .subckt $* in $@"; rm -f $@; exit 1; }
+
+SAR_RTL := rtl/sar.sv
+SAR_TESTBENCH := tests/sar/sar_tb.sv
+IVERILOG := iverilog -g2012 -Wall
+
+.PHONY: sar sar-test
+
+sar: $(BUILD)/sar/sar.vvp
+
+$(BUILD)/sar/sar.vvp: $(SAR_RTL)
+	@mkdir -p $(@D)
+	$(IVERILOG) -s sar -o $@ $(SAR_RTL)
+
+$(BUILD)/sar/sar_tb.vvp: $(SAR_TESTBENCH) $(SAR_RTL)
+	@mkdir -p $(@D)
+	$(IVERILOG) -s sar_tb -o $@ $(SAR_TESTBENCH) $(SAR_RTL)
+
+# -N turns the testbench's $stop into exit code 1
+sar-test: $(BUILD)/sar/sar_tb.vvp
+	@vvp -N $< > $(BUILD)/sar/sar_tb.log; status=$$?; cat $(BUILD)/sar/sar_tb.log; exit $$status
 
 clean:
 	rm -rf $(BUILD)

@@ -72,7 +72,7 @@ def code_sources(code):
     return lines
 
 
-def filter_bench(corner, code, tone="dc 0 ac 1", loads=True, extra=()):
+def filter_bench(corner, code, tone="dc 0 ac 1", loads=True, extra=(), code_pins=True):
     """The whole filter with its Norton input, its output loads and its code pins."""
     lines = [
         f".include {corner.netlist_path}",
@@ -89,7 +89,8 @@ def filter_bench(corner, code, tone="dc 0 ac 1", loads=True, extra=()):
         for output in ("lp", "bp", "hp"):
             lines.append(f"vsense_{output} {output} {output}_load 0")
             lines.append(f"rload_{output} {output}_load vbench {LOAD_RESISTANCE} noisy=0")
-    lines += code_sources(code)
+    if code_pins:
+        lines += code_sources(code)
     lines += list(extra)
     return lines
 

@@ -185,13 +185,25 @@ def parse_value(text):
 
 
 def phase_margin_deg(frequency, loop_gain):
-    """Phase margin of a negative feedback loop gain T (positive and real at the lowest point)."""
+    """Phase margin at the highest unity crossing of a negative feedback loop gain T.
+
+    A local loop inside a larger one can have a small gain at low frequencies, so the gain is only
+    required above one below its last crossing, and T must lie within 90 degrees of positive where
+    its magnitude peaks, which a loop of the wrong sign fails."""
+    frequency = numpy.asarray(frequency, dtype=float)
     magnitude = numpy.abs(loop_gain)
-    if magnitude[0] <= 1:
-        raise MeasureError("loop gain below one at the lowest frequency")
-    if abs(numpy.angle(loop_gain[0], deg=True)) > 30:
-        raise MeasureError("loop gain not positive at the lowest frequency: wrong sign or break")
-    crossover = crossing(frequency, numpy.log(magnitude), 0.0)
-    phase = numpy.degrees(numpy.unwrap(numpy.angle(loop_gain)))
-    phase_at = numpy.interp(math.log(crossover), numpy.log(frequency), phase)
+    above = numpy.nonzero(magnitude > 1.0)[0]
+    if len(above) == 0:
+        raise MeasureError("loop gain never above one")
+    last = above[-1]
+    if last == len(magnitude) - 1:
+        raise MeasureError("loop gain still above one at the highest frequency")
+    crossover = crossing(frequency[last:last + 2], numpy.log(magnitude[last:last + 2]), 0.0)
+    index = int(numpy.argmax(magnitude[: last + 1]))
+    if index == 0 and magnitude[1] < magnitude[0] and frequency[0] > crossover / 100.0:
+        raise MeasureError("sweep starts too close to the crossover")
+    if abs(numpy.angle(loop_gain[index], deg=True)) > 90.0:
+        raise MeasureError("loop gain not positive where it peaks: wrong sign or break")
+    phase = numpy.degrees(numpy.unwrap(numpy.angle(loop_gain[index:])))
+    phase_at = numpy.interp(math.log(crossover), numpy.log(frequency[index:]), phase)
     return float(180.0 + phase_at), crossover

@@ -27,4 +27,5 @@ def body(corner):
     )
 
 
-khn.main(body)
+if __name__ == "__main__":
+    khn.main(body)

@@ -56,4 +56,5 @@ def body(corner):
     khn.figures(values)
 
 
-khn.main(body)
+if __name__ == "__main__":
+    khn.main(body)

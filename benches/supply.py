@@ -22,4 +22,5 @@ def body(corner):
     khn.figures({"idd_ma": current * 1e3})
 
 
-khn.main(body)
+if __name__ == "__main__":
+    khn.main(body)

@@ -23,4 +23,5 @@ def body(corner):
     khn.figures({"code": code, "lp_thd_pct": max(values)})
 
 
-khn.main(body)
+if __name__ == "__main__":
+    khn.main(body)

@@ -26,4 +26,5 @@ def body(corner):
     )
 
 
-khn.main(body)
+if __name__ == "__main__":
+    khn.main(body)

@@ -180,3 +180,14 @@ def test_phase_margin_rejects_wrong_sign_and_low_gain():
         measure.phase_margin_deg(frequency, -two_pole_loop(frequency, 1000, 1e5, 1e8))
     with pytest.raises(measure.MeasureError):
         measure.phase_margin_deg(frequency, two_pole_loop(frequency, 0.5, 1e5, 1e8))
+    with pytest.raises(measure.MeasureError):
+        measure.phase_margin_deg(frequency[:400], two_pole_loop(frequency[:400], 1000, 1e5, 1e8))
+
+
+def test_phase_margin_of_a_loop_held_down_at_low_frequency():
+    frequency = numpy.logspace(3, 10, 701)
+    outer = (1j * frequency / 1e6) / (1 + 1j * frequency / 1e6)
+    margin, crossover = measure.phase_margin_deg(frequency, outer * two_pole_loop(frequency, 1000, 1e5, 1e8))
+    _, plain_crossover = measure.phase_margin_deg(frequency, two_pole_loop(frequency, 1000, 1e5, 1e8))
+    assert crossover == pytest.approx(plain_crossover, rel=0.01)
+    assert 40 < margin < 55

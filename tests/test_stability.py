@@ -1,15 +1,11 @@
 import importlib
-import sys
-
 import pytest
 
 import khn
 
 
 @pytest.fixture
-def stability(monkeypatch):
-    monkeypatch.setattr(khn, "main", lambda body: None)
-    sys.modules.pop("stability", None)
+def stability():
     return importlib.import_module("stability")
 
 
