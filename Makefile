@@ -4,10 +4,18 @@ NETLISTS := $(CELLS:%=$(BUILD)/xschem/%.spice)
 XSCHEM_HOME := $(BUILD)/xschem_home
 
 export PDK ?= ihp-sg13g2
+export PDK_ROOT ?= /opt/pdk
 
-.PHONY: all netlists unit signoff test trim clean
+.PHONY: all setup netlists unit signoff test trim clean
 
-all: netlists sar
+all: setup netlists sar
+
+# tools of the machine image, python packages from the registry
+setup:
+	@for tool in ngspice xschem iverilog vvp signoff; do \
+	  command -v $$tool >/dev/null || { echo "missing tool: $$tool"; exit 1; }; done
+	@test -d "$(PDK_ROOT)/ihp-sg13g2" || { echo "missing kit: $(PDK_ROOT)/ihp-sg13g2"; exit 1; }
+	@python3 -c 'import numpy, pytest' 2>/dev/null || python3 -m pip install -q --disable-pip-version-check numpy pytest
 
 unit: all sar-test
 	python3 -m pytest -q tests
@@ -39,7 +47,7 @@ IVERILOG := iverilog -g2012 -Wall
 
 .PHONY: sar sar-test
 
-sar: $(BUILD)/sar/sar.vvp
+sar: $(BUILD)/sar/sar.vvp $(BUILD)/sar/sar_tb.vvp
 
 $(BUILD)/sar/sar.vvp: $(SAR_RTL)
 	@mkdir -p $(@D)

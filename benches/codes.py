@@ -13,7 +13,7 @@ def body(corner):
         "while code < 128",
         "  alterparam code = $&code",
         "  reset",
-        f"  {khn.SWEEP}",
+        f"  {khn.F0_SWEEP}",
         f"  wrdata {data} i(vsense_in) i(vsense_lp)",
         "  setplot const",
         "  let code = code + 1",

@@ -13,6 +13,7 @@ SOURCE_CAPACITANCE = "1p"
 LOAD_RESISTANCE = "5k"
 BENCH_LEVEL = 0.3
 SWEEP = "ac dec 50 10k 100meg"
+F0_SWEEP = "ac dec 40 100k 10meg"
 TRAN_OPTIONS = (".options method=gear reltol=1e-4",)
 TRIM_RATIO = 1.0
 
