@@ -15,7 +15,7 @@ BENCH_LEVEL = 0.3
 SWEEP = "ac dec 50 10k 100meg"
 F0_SWEEP = "ac dec 40 100k 10meg"
 TRAN_OPTIONS = (".options method=gear reltol=1e-4",)
-TRIM_RATIO = 1.0
+TRIM_RATIO = 0.94
 
 
 class BenchError(Exception):

@@ -111,14 +111,15 @@ CDTA = [
 ]
 
 
-def zload(fingers):
+def zload(fingers, scale=1.0):
+    # fingers of scale times the cdta's width keep its current density, so gm follows fingers * scale
     return [
         mos('MD', 'n', 'ibias', 'ibias', 'vss', 5, 0.5, 2, 'tail diode, 6.25 uA'),
-        mos('MT', 'n', 'tail', 'ibias', 'vss', 2.5 * 2 * fingers, 0.5, 2 * fingers, 'IC near 1, Vdsat 0.13 V'),
-        mos('M1', 'n', 'd1', 'vref', 'tail', 0.4 * fingers, 0.5, fingers, 'pair finger density of the cdta'),
-        mos('M2', 'n', 'z', 'z', 'tail', 0.4 * fingers, 0.5, fingers, 'pair, output tied back to z'),
-        mos('P1', 'p', 'd1', 'd1', 'vdd', 4 * fingers, 0.2, fingers, 'IC near 1, Vdsat 0.13 V'),
-        mos('P2', 'p', 'z', 'd1', 'vdd', 4 * fingers, 0.2, fingers, 'mirror to z'),
+        mos('MT', 'n', 'tail', 'ibias', 'vss', round(2.5 * scale * 2 * fingers, 4), 0.5, 2 * fingers, 'IC near 1, Vdsat 0.13 V'),
+        mos('M1', 'n', 'd1', 'vref', 'tail', round(0.4 * scale * fingers, 4), 0.5, fingers, 'pair finger density of the cdta'),
+        mos('M2', 'n', 'z', 'z', 'tail', round(0.4 * scale * fingers, 4), 0.5, fingers, 'pair, output tied back to z'),
+        mos('P1', 'p', 'd1', 'd1', 'vdd', round(4 * scale * fingers, 4), 0.2, fingers, 'IC near 1, Vdsat 0.13 V'),
+        mos('P2', 'p', 'z', 'd1', 'vdd', round(4 * scale * fingers, 4), 0.2, fingers, 'mirror to z'),
         wire_load('cw1', 'd1'),
     ]
 
@@ -153,5 +154,6 @@ TREE = [
 if __name__ == '__main__':
     cell('cdta', CDTA_PORTS, CDTA)
     cell('zload', ZLOAD_PORTS, zload(4))
-    cell('zload_q', ZLOAD_PORTS, zload(3))
+    # damping ratio gL3/g3 = 3 x 0.85 / 4 = 0.64, set from the typical Q of the filter
+    cell('zload_q', ZLOAD_PORTS, zload(3, 0.85))
     cell('bias_tree', TREE_PORTS, TREE)
