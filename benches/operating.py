@@ -8,32 +8,39 @@ OFF_CURRENT = 50e-9
 
 
 def parse_show(text):
-    """MOS devices of `show all : vsat ids`, as {name: {parameter: value}}."""
+    """PSP devices of `show all : vsat ids`, as {name: {parameter: value}}.
+
+    ngspice cuts long device names to the column width, so devices are known by their section."""
     devices = {}
     names = []
+    psp = False
     for line in text.splitlines():
         fields = line.split()
         if not fields:
             continue
-        if fields[0] == "device":
+        if fields[0].endswith(":"):
+            psp = fields[0].startswith("PSP")
+            names = []
+        elif fields[0] == "device" and psp:
             names = fields[1:]
             for name in names:
-                devices.setdefault(name, {})
+                if name in devices:
+                    raise measure.MeasureError(f"device name {name} twice in the listing")
+                devices[name] = {}
         elif fields[0] in ("vsat", "ids") and names:
             if len(fields) - 1 != len(names):
                 raise measure.MeasureError(f"show line does not match its devices: {line.strip()}")
             for name, value in zip(names, fields[1:]):
-                if not value.startswith("?"):
+                try:
                     devices[name][fields[0]] = float(value)
-        elif fields[0] != "model":
-            names = []
-    mos = {name: values for name, values in devices.items() if "sg13_lv_" in name}
-    if not mos:
+                except ValueError as error:
+                    raise measure.MeasureError(f"{name}: {fields[0]} is {value}") from error
+    if not devices:
         raise measure.MeasureError("no MOS devices in the operating point listing")
-    for name, values in mos.items():
+    for name, values in devices.items():
         if "vsat" not in values or "ids" not in values:
             raise measure.MeasureError(f"{name}: vsat or ids missing")
-    return mos
+    return devices
 
 
 def saturated_devices(devices, exempt=()):
@@ -48,7 +55,8 @@ def saturated_devices(devices, exempt=()):
     return kept
 
 
-EXEMPT = ()
+# switches, start-up and devices that are in triode by design
+EXEMPT = (r"\.xdac\.xms", r"\.xbias\.xms", r"\.xbias\.xmvb", r"\.xtree\.xmv2")
 
 
 def worst_margin(devices):
