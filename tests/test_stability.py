@@ -32,3 +32,16 @@ def test_open_copy_needs_exactly_one_gate(stability):
         stability.open_copy(NETLIST.replace("XM2 z z", "XM2 z vref"), "zload")
     with pytest.raises(khn.BenchError):
         stability.open_copy(NETLIST, "zload_q")
+
+
+def test_probed_top_splits_the_reference(tmp_path):
+    import startup
+
+    (tmp_path / "spice").mkdir()
+    (tmp_path / "spice" / "scabiquad.spice").write_text(".subckt scabiquad a b\nxbias iref idac vdd vss bias\nxtree iref x bias_tree\n.ends scabiquad\n")
+    text = startup.probed_top(str(tmp_path))
+    assert "xbias iref_core idac vdd vss bias\nvsense_iref iref_core iref 0" in text
+    assert text.startswith(".subckt scabiquad_probed a b") and text.rstrip().endswith(".ends scabiquad_probed")
+    (tmp_path / "spice" / "scabiquad.spice").write_text(".subckt scabiquad a b\n.ends scabiquad\n")
+    with pytest.raises(khn.BenchError):
+        startup.probed_top(str(tmp_path))
