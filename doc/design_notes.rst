@@ -53,3 +53,27 @@ Lowercase path
 
 Second analysis after the transient
    Any analysis after the transient in the same ngspice run meets a finished Icarus run, drops the code pins to 0 and once hung. The transient deck ends with ``quit`` and the AC run at the found code is a separate ngspice run.
+
+Input current gain of the first CDTA
+   The first CDTA passed the p input through a PMOS and then an NMOS mirror and had |Iz/Ip| of only 0.61 to 0.74 over the corners (``cdta_ac``). Its PMOS output ran near the edge of saturation under its cascode, the NMOS output's conductance worked against its cascode, and the p sink took a share of the input current. The p common gate now drives z directly, the n mirror has a cascoded diode so that both sides sit at equal Vds, the sinks are 2 um long and the common gates run in weak inversion. The gains are 0.976 to 0.983 and stay within 0.6% of their tt values except at 125 C and 1.08 V.
+
+Self-cascode bias for the PMOS cascodes
+   A self-cascode made vcp for the PMOS cascodes, and its triode drop grew from 0.16 to 0.36 V between -40 and 125 C, which starved the mirror when cold and the cascode when hot. One dense diode at the cascode's length now makes vcp (0.19 to 0.34 V of mirror Vds).
+
+Hot, low-supply headroom above z (open)
+   At 125 C and 1.08 V at every process corner, the PMOS cascode into z (MQC) leaves saturation (``cdta_ac``, ``trim_pvt`` prints -109 mV at tt), Rz falls to about 0.2 MOhm and the input gains to 0.94 to 0.96. z sits at vref, which reaches 0.70 to 0.74 V there at code 54 and 0.87 to 0.90 V at code 127, and leaves about 0.35 V for two PMOS devices that need 0.45 V. The transconductor's input level must come down by 110 to 200 mV. This is not fixed yet.
+
+Slow corner out of range (open)
+   At the slow process the untrimmed f0 is 0.695 MHz (``codes``), so the trim at 27 C runs to code 127, and at -40 C and 1.08 V the low-pass path then collapses (its output is near zero in ``q`` and ``trim_pvt``, and the transient trim aborts with too many analog and event-driven alternations). The gm of the CDTA pair falls 28% from tt at ss, -40 C, 1.08 V, against about 12% for the bias core's own device, because the pair (four 0.4 um fingers) is not the core's device (one 1.3 um finger) and does not track it across process. Making the pair and the core's gm device one unit is the first step. This is not fixed yet.
+
+Local loop measured inside the filter
+   Breaking the z load's loop at its pair gate inside the whole filter gave a loop gain above 100 at 1 GHz, because the filter's own loops share the z node and add their gain. The ``stability`` bench now breaks each z load's loop in a block bench of the four CDTAs on the real bias chain, apart from the filter's loops, where the loop gain crosses one near 206 MHz with 87 degrees of margin at tt.
+
+Start-up with stand-in loads
+   The first start-up bench loaded the bias core with single diodes. Loaded by the bias tree and four CDTAs with 10 MOhm bench paths on the integrator nodes, the reference took 50 us to settle within 1%, as the integrator nodes charged through those paths. The bench now powers the whole filter, whose own loops set the integrator nodes, with a sense source between the core and the bias tree, and settles in 0.94 us at tt.
+
+Trim threshold and damping ratio
+   With equal HP and LP gains the search would stop where |HP| = |LP|, but the filter's HP path reads about 6% low against its LP path at tt, and the first transient trim ended at f0 = 0.966 MHz. The tester's threshold ``trim_ratio`` is 0.94, set from the typical simulation so that the search stops within half a step of 1 MHz. The damping ratio gL3/g3 was 3:4 in the plan and gave Q = 0.888; it is 0.64 (three fingers of 0.85 times the CDTA's width against four), which gives 0.707 at tt.
+
+Noise (stretch, open)
+   The integrated low-pass noise is 66 nA rms at tt (``noise``), which gives 34.5 dB against the 60 dB stretch row. The noise of the input stages' bias sinks reaches z directly. This is not analysed further yet.

@@ -57,3 +57,38 @@ The plan was read against the specification by reviewers who had no part in it, 
      - A reviewer held that alterparam with reset draws a new mismatch sample at each step, so that a trim search would see a different die each time.
      - None. With the kit's mismatch models and a fixed seed, a device current read before and after two alterparam and reset cycles was identical.
      - ``q_mismatch`` searches in separate runs of one seed.
+
+Second review of the plan
+-------------------------
+
+A second reading of the plan against the specification, again without simulation, gave three more cases. Each was then run on the schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 10 38 27 20
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - S1
+     - serious
+     - Slow corner with CDTA poles near 60 MHz and Rz of 1 MOhm. With one pole per CDTA the damping term is 1/Q - 3 f0/fp, so excess phase raises the real Q while the band-pass bandwidth reads it lower. A bandwidth Q of 0.725 hides a low-pass peaking that equals a Q of 0.774, and 0.798 with mismatch. Held on the schematic at tt: the bandwidth gives 0.685 where the low-pass gain at f0 gives 0.707.
+     - Q is the low-pass gain at the 90 degree point over its DC gain, for the transistors and for the model. The damping ratio gL3/g3 (0.64) was set from that figure. The bench still prints the bandwidth figure as ``q_bandwidth``.
+     - Rows ``q_corners`` and ``q_mismatch``.
+   * - S2
+     - serious
+     - ss, 1.08 V, 125 C after a 27 C trim, the plan's worst headroom case. The THD and Q benches ran only at the three sign-off corners and did not say where they trimmed, so a device out of saturation there could raise THD above 1% with every row passing.
+     - ``q`` and ``thd`` trim at 27 C and 1.2 V and then measure at the corner's supply at -40 C, at the corner's own temperature and at 125 C, and print the worst value.
+     - Rows ``q_corners`` and ``thd`` at every corner.
+   * - S3
+     - serious
+     - Any die. w0^2 = k g2 g4 / (C1 C2), where k is the summer's gain from its n input to x+, and the |HP| / |LP| ratio that the trim compares does not contain k. A die with k 5% high trims with f0 2.5% high, and mismatch of the ``hp`` and ``lp`` output mirrors adds half its value. Held on the schematic: after each sample's own trim, f0 over -40 to 125 C spreads from -14.3 to +7.0% across 30 samples.
+     - The ``q`` bench prints each sample's trimmed f0 error (``f0_error_pct``), judged by the project's own row ``f0_mismatch``. The mirrors are not yet sized for it.
+     - Own row ``f0_mismatch`` (listed in ``signoff/pending``).
+
+Change after the review
+-----------------------
+
+The CDTA's p input no longer passes through mirrors. The drain of its common-gate device goes straight into z, so current into p lowers the current that the device draws from z and Iz = Ip - In keeps the sign that R1 requires, while the n input still reaches z through one PMOS mirror. The two mirrors of the first cut lost 17% and 6% of the input current between them. This change was checked here by simulation (``cdta_ac`` prints ``iz_ip_sign`` = 1 and an input gain of 0.98 at every corner, and the transient trim at tt locks without latching); it has not been read by reviewers who had no part in it.
