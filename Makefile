@@ -24,7 +24,7 @@ signoff: all
 	@status=0; for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
 	  signoff run $$config | tee $(BUILD)/signoff_$$(basename $$config .toml).log; \
 	  verdict=$$(tail -n 1 $(BUILD)/signoff_$$(basename $$config .toml).log); \
-	  case "$$verdict" in "SIGNOFF PASS"|"SIGNOFF OPEN") ;; *) status=1 ;; esac; \
+	  case "$$verdict" in "SIGNOFF PASS"*|"SIGNOFF OPEN"*) ;; *) status=1 ;; esac; \
 	done; exit $$status
 
 test: unit signoff

@@ -75,5 +75,8 @@ Start-up with stand-in loads
 Trim threshold and damping ratio
    With equal HP and LP gains the search would stop where |HP| = |LP|, but the filter's HP path reads about 6% low against its LP path at tt, and the first transient trim ended at f0 = 0.966 MHz. The tester's threshold ``trim_ratio`` is 0.94, set from the typical simulation so that the search stops within half a step of 1 MHz. The damping ratio gL3/g3 was 3:4 in the plan and gave Q = 0.888; it is 0.64 (three fingers of 0.85 times the CDTA's width against four), which gives 0.707 at tt.
 
+Operating point of the CDTA bench at -40 C
+   At the slow corner and at -40 C, ngspice's gmin and source stepping fail on ``cdta_ac`` and on the filter's -40 C runs, and the operating point comes from the transient fallback, which signoff notes. The bias core has a start-up branch, so the fallback settles in the running state (the figures match the neighbouring corners), but the benches do not yet give ngspice a starting point of their own.
+
 Noise (stretch, open)
    The integrated low-pass noise is 66 nA rms at tt (``noise``), which gives 34.5 dB against the 60 dB stretch row. The noise of the input stages' bias sinks reaches z directly. This is not analysed further yet.

@@ -25,7 +25,7 @@ scabiquad is the 1 MHz channel filter of a low-IF receiver on IHP SG13G2 `sg13_l
 
 ## Results
 
-The table holds every locked row of the specification. Values are from one `signoff run signoff/scabiquad.toml` of the schematic netlists (xschem, with the kit's junction areas and estimated wire loads), except where a row says otherwise. No figure comes from a model or an extracted layout yet. Rows not met are listed, with their reasons, in `signoff/pending`.
+The table holds every locked row of the specification and the project's own rows. Values are from one `signoff run signoff/scabiquad.toml` of the schematic netlists (xschem, with the kit's junction areas and estimated wire loads), except where a row says otherwise. No figure comes from a model or an extracted layout yet. Rows not met are listed, with their reasons, in `signoff/pending`.
 
 | row | limit | tt | slow | fast | met |
 |---|---|---|---|---|---|
@@ -41,14 +41,16 @@ The table holds every locked row of the specification. Values are from one `sign
 | q_mismatch (q, 30 samples) | 0.6363 to 0.7777 | 0.510 to 0.834 | | | no |
 | thd (thd, 100 kHz, 5 uA) | at most 1 % | 0.39 | 3.08 | 0.71 | no |
 | supply (supply, code 64) | at most 0.9 mA | 0.653 | | | yes |
-| cdta_bandwidth (cdta_ac, 1.08 V) | at least 30 MHz | | 188 (125 C), 200 (-40 C) | | yes, schematic |
+| cdta_bandwidth (cdta_ac, 1.08 V) | at least 30 MHz | | 188 (125 C), 200 (-40 C) | | yes, on the schematic (no layout yet) |
 | model_agreement (model) | -2 to 2 % | not built | | | no |
 | stability (stability) | at least 60 deg | 87.3 | no figure | 89.4 | no |
-| startup_time (startup) | at most 20 us | 0.94 | | | see run |
-| startup_current (startup) | at least 1 uA | 10.1 | | | see run |
+| startup_time (startup) | at most 20 us | 0.94 | 0.74 | 1.57 | yes |
+| startup_current (startup) | at least 1 uA | 10.1 | 6.24 | 18.3 | yes |
 | sar_bench | 0 failures | not built | | | no |
 | sar_reset | 0 unknown outputs | 0 | | | yes |
 | route_violations, setup and hold slack | 0, at least 0 ns | not built | | | no |
+| cdta_sign (cdta_ac, own row) | Iz/Ip positive | +1 | +1 | +1 | yes |
+| f0_mismatch (q, 30 samples, own row) | -5 to 5 % | -14.3 to +7.0 | | | no |
 | dynamic_range (noise, stretch) | at least 60 dB | 34.5 | 39.7 | 32.6 | stretch, not met |
 
 Q is the low-pass gain at f0 over its DC gain, and f0 is the frequency at which the low-pass output lags the current entering `iin` by 90 degrees more than at DC. Both are read against the pin current, not the bench source. The trimmed rows (`q`, `thd`, `trim_pvt`, `noise`) first trim at 27 C and 1.2 V, then measure at the corner's supply and at -40, the corner's own and 125 C. `trim` runs the SAR in a transient at the corner's own supply and temperature.
