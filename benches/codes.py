@@ -4,24 +4,26 @@ import khn
 import measure
 
 
+def stepping(data, codes, vdd):
+    """Control lines that step the code pins' sources with alter, so that each operating point starts from the last."""
+    lines = ["set wr_singlescale", "set appendwrite"]
+    previous = None
+    for code in codes:
+        bits = khn.code_bits(code)
+        for bit, level in zip(range(khn.BITS - 1, -1, -1), bits):
+            if previous is None or previous[khn.BITS - 1 - bit] != level:
+                lines.append(f"alter vcode{bit} dc={vdd * level:g}")
+        lines += [khn.F0_SWEEP, f"wrdata {data} i(vsense_in) i(vsense_lp)", "destroy all"]
+        previous = bits
+    return lines
+
+
 def body(corner):
     data = os.path.join(corner.directory, "codes.txt")
-    control = [
-        "set wr_singlescale",
-        "set appendwrite",
-        "let code = 0",
-        "while code < 128",
-        "  alterparam code = $&code",
-        "  reset",
-        f"  {khn.F0_SWEEP}",
-        f"  wrdata {data} i(vsense_in) i(vsense_lp)",
-        "  setplot const",
-        "  let code = code + 1",
-        "end",
-    ]
+    control = stepping(data, range(2 ** khn.BITS), corner.vdd)
     if os.path.exists(data):
         os.remove(data)
-    khn.run(corner, "codes", khn.deck("scabiquad codes", corner, khn.filter_bench(corner, None), control))
+    khn.run(corner, "codes", khn.deck("scabiquad codes", corner, khn.filter_bench(corner, 0), control))
     sweeps = measure.split_sweeps(data, ["iin", "lp"])
     if len(sweeps) != 128:
         raise measure.MeasureError(f"{len(sweeps)} sweeps in {data}, expected 128")

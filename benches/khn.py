@@ -13,8 +13,10 @@ SOURCE_CAPACITANCE = "1p"
 LOAD_RESISTANCE = "5k"
 BENCH_LEVEL = 0.3
 SWEEP = "ac dec 50 10k 100meg"
-F0_SWEEP = "ac dec 40 100k 10meg"
+F0_SWEEP = "ac dec 20 30k 3meg"
 TRAN_OPTIONS = (".options method=gear reltol=1e-4",)
+# newton and gmin stepping fail on this circuit and cost seconds before source stepping, which converges
+OP_OPTIONS = (".options noopiter gminsteps=0",)
 TRIM_RATIO = 0.94
 
 
@@ -73,8 +75,36 @@ def code_sources(code):
     return lines
 
 
-def filter_bench(corner, code, tone="dc 0 ac 1", loads=True, extra=(), code_pins=True):
-    """The whole filter with its Norton input, its output loads and its code pins."""
+def next_stage(outputs):
+    """Each output into the p input of a CDTA with its own z load, bias chain and supply, as the next filter stage."""
+    lines = [
+        "vnext_supply next_vdd 0 {vdd}",
+        "xnext_bias next_iref next_idac next_vdd 0 bias",
+        "xnext_dac next_idac next_itrim " + " ".join(f"next_code{bit}" for bit in range(BITS - 1, -1, -1)) + " next_vdd 0 dac",
+        "xnext_tree next_iref next_itrim next_vbcg next_vref next_ibcg1 next_ibcg2 next_ibcg3 next_ibcg4"
+        " next_ibgm1 next_ibgm2 next_ibgm3 next_ibgm4 next_ibz1 next_ibz3 next_vdd 0 bias_tree",
+    ]
+    for bit, level in zip(range(BITS - 1, -1, -1), code_bits(RESET_CODE)):
+        lines.append(f"rnext_code{bit} next_code{bit} {'next_vdd' if level else '0'} 1k")
+    z_bias = ["next_ibz1", "next_ibz3", "next_ibgm4"]
+    for index, output in enumerate(outputs, start=1):
+        lines += [
+            f"vsense_{output} {output} {output}_load 0",
+            f"xnext_{output} {output}_load next_{output}_n next_{output}_z next_{output}_xp next_{output}_xn"
+            f" next_vbcg next_ibcg{index} next_ibgm{index} next_vref next_vdd 0 cdta",
+            f"xnext_{output}_load next_{output}_z next_vref {z_bias[index - 1]} next_vdd 0 zload",
+            f"rnext_{output}_xp next_{output}_xp vbench {LOAD_RESISTANCE}",
+            f"rnext_{output}_xn next_{output}_xn vbench {LOAD_RESISTANCE}",
+        ]
+    return lines
+
+
+def filter_bench(corner, code, tone="dc 0 ac 1", loads="stage", extra=(), code_pins=True):
+    """The whole filter with its Norton input, its output loads and its code pins.
+
+    loads "stage" puts each output into the next stage's common-gate input, "resistor" into a
+    noiseless 5 kOhm to the bench level (for the noise estimate of the filter alone), None leaves
+    the outputs to the caller."""
     lines = [
         f".include {corner.netlist_path}",
         f".include {corner.root}/spice/scabiquad.spice",
@@ -86,10 +116,14 @@ def filter_bench(corner, code, tone="dc 0 ac 1", loads=True, extra=(), code_pins
         "vsense_in nin iin 0",
         "xdut iin lp bp hp code6 code5 code4 code3 code2 code1 code0 vdd 0 scabiquad",
     ]
-    if loads:
+    if loads == "stage":
+        lines += next_stage(("lp", "bp", "hp"))
+    elif loads == "resistor":
         for output in ("lp", "bp", "hp"):
             lines.append(f"vsense_{output} {output} {output}_load 0")
             lines.append(f"rload_{output} {output}_load vbench {LOAD_RESISTANCE} noisy=0")
+    elif loads is not None:
+        raise BenchError(f"unknown load {loads}")
     if code_pins:
         lines += code_sources(code)
     lines += list(extra)
@@ -99,6 +133,7 @@ def filter_bench(corner, code, tone="dc 0 ac 1", loads=True, extra=(), code_pins
 def deck(title, corner, body, control, temp=None, vdd=None, options=()):
     return "\n".join(
         [title, corner.header(temp, vdd)]
+        + list(OP_OPTIONS)
         + list(options)
         + list(body)
         + [".control", "set num_threads=1"]

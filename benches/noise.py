@@ -16,7 +16,7 @@ def body(corner):
         "setplot noise2",
         "print onoise_total",
     ]
-    output = khn.run(corner, "noise", khn.deck("scabiquad noise", corner, khn.filter_bench(corner, code), control))
+    output = khn.run(corner, "noise", khn.deck("scabiquad noise", corner, khn.filter_bench(corner, code, loads="resistor"), control))
     found = re.findall(r"^onoise_total\s*=\s*(\S+)", output, re.M)
     if len(found) != 1:
         raise measure.MeasureError("no onoise_total in the noise run")

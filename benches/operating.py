@@ -55,8 +55,8 @@ def saturated_devices(devices, exempt=()):
     return kept
 
 
-# switches, start-up and devices that are in triode by design
-EXEMPT = (r"\.xdac\.xms", r"\.xbias\.xms", r"\.xbias\.xmvb", r"\.xtree\.xmv2")
+# switches, start-up and devices that are in triode by design, and the bench's next stage
+EXEMPT = (r"\.xdac\.xms", r"\.xbias\.xms", r"\.xbias\.xmvb", r"\.xtree\.xmv2", r"^n\.xnext_")
 
 
 def worst_margin(devices):

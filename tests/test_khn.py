@@ -55,3 +55,23 @@ def test_corner_rejects_missing_parts(tmp_path):
     del environment["SIGNOFF_DIR"]
     with pytest.raises(khn.BenchError):
         khn.Corner(environment)
+
+
+def test_next_stage_has_its_own_supply_and_every_output():
+    lines = khn.next_stage(("lp", "bp", "hp"))
+    text = "\n".join(lines)
+    for output in ("lp", "bp", "hp"):
+        assert f"vsense_{output} {output} {output}_load 0" in lines
+        assert f"xnext_{output} {output}_load " in text
+    assert " vdd 0 " not in text.replace("next_vdd 0", "")
+    assert "vnext_supply next_vdd 0 {vdd}" in lines
+
+
+def test_code_stepping_alters_only_changed_bits():
+    import codes
+
+    lines = codes.stepping("out.txt", [0, 1, 2, 3], 1.2)
+    alters = [line for line in lines if line.startswith("alter")]
+    assert alters[:7] == [f"alter vcode{bit} dc=0" for bit in range(6, -1, -1)]
+    assert alters[7:] == ["alter vcode0 dc=1.2", "alter vcode1 dc=1.2", "alter vcode0 dc=0", "alter vcode0 dc=1.2"]
+    assert sum(1 for line in lines if line.startswith("wrdata")) == 4

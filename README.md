@@ -39,7 +39,7 @@ The table holds every locked row of the specification and the project's own rows
 | untrimmed (codes, 27 C) | 0.70 to 1.30 MHz | 0.988 | 0.695 | 1.400 | no |
 | q_corners (q) | 0.6363 to 0.7777 | 0.757 | no figure | 0.598 | no |
 | q_mismatch (q, 30 samples) | 0.6363 to 0.7777 | 0.510 to 0.834 | | | no |
-| thd (thd, 100 kHz, 5 uA) | at most 1 % | 0.39 | 3.08 | 0.71 | no |
+| thd (thd, 100 kHz, 5 uA) | at most 1 % | 0.21 | 3.08 | 0.71 | no |
 | supply (supply, code 64) | at most 0.9 mA | 0.653 | | | yes |
 | cdta_bandwidth (cdta_ac, 1.08 V) | at least 30 MHz | | 188 (125 C), 200 (-40 C) | | yes, on the schematic (no layout yet) |
 | model_agreement (model) | -2 to 2 % | not built | | | no |
@@ -54,6 +54,10 @@ The table holds every locked row of the specification and the project's own rows
 | dynamic_range (noise, stretch) | at least 60 dB | 34.5 | 39.7 | 32.6 | stretch, not met |
 
 Q is the low-pass gain at f0 over its DC gain, and f0 is the frequency at which the low-pass output lags the current entering `iin` by 90 degrees more than at DC. Both are read against the pin current, not the bench source. The trimmed rows (`q`, `thd`, `trim_pvt`, `noise`) first trim at 27 C and 1.2 V, then measure at the corner's supply and at -40, the corner's own and 125 C. `trim` runs the SAR in a transient at the corner's own supply and temperature.
+
+## Benches
+
+The input is a Norton source, the tone in parallel with 100 kOhm and 1 pF to a 0.3 V bench supply. Each output drives the p input of a `cdta` as the next filter stage, with its own z load, bias chain and supply, through a 0 V sense source; the noise estimate alone loads the outputs with noiseless 5 kOhm resistors, so that it counts the filter's own noise. Code pins come through 1 kOhm, from the SAR's bridges with 1 ns edges in `trim` and from static levels elsewhere. The tester in `trim` loads the outputs with its own 5 kOhm to 0.3 V, rectifies and averages the high-pass and low-pass currents over each clock period and returns the sign of |HP| - 0.94 |LP| to the SAR. Block benches (`cdta_ac`, `stability`) load x outputs with 5 kOhm to 0.3 V.
 
 ## Use
 
