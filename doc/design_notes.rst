@@ -63,8 +63,11 @@ Self-cascode bias for the PMOS cascodes
 Hot, low-supply headroom above z (open)
    At 125 C and 1.08 V at every process corner, the PMOS cascode into z (MQC) leaves saturation (``cdta_ac``, ``trim_pvt`` prints -109 mV at tt), Rz falls to about 0.2 MOhm and the input gains to 0.94 to 0.96. z sits at vref, which reaches 0.70 to 0.74 V there at code 54 and 0.87 to 0.90 V at code 127, and leaves about 0.35 V for two PMOS devices that need 0.45 V. The transconductor's input level must come down by 110 to 200 mV. This is not fixed yet.
 
+Common-gate bias held itself off
+   In the first bias tree the cascode of the input-stage reference (MRK) took its gate from vbcg, which the same reference makes through MRS and the common-gate replica. That loop has a state with no current, and at ss, -40 C, 1.08 V the filter's operating point landed in it (vbcg at 0.22 V, every common-gate input off, the low-pass output near zero, the transient trim aborted). MRK now takes its gate from vref, which comes from the DAC's current and does not depend on vbcg, so the only zero-current state left is the bias core's, which its start-up branch leaves.
+
 Slow corner out of range (open)
-   At the slow process the untrimmed f0 is 0.695 MHz (``codes``), so the trim at 27 C runs to code 127, and at -40 C and 1.08 V the low-pass path then collapses (its output is near zero in ``q`` and ``trim_pvt``, and the transient trim aborts with too many analog and event-driven alternations). The gm of the CDTA pair falls 28% from tt at ss, -40 C, 1.08 V, against about 12% for the bias core's own device, because the pair (four 0.4 um fingers) is not the core's device (one 1.3 um finger) and does not track it across process. Making the pair and the core's gm device one unit is the first step. This is not fixed yet.
+   At the slow process the untrimmed f0 is 0.695 MHz (``codes``), so the trim at 27 C runs to the top codes. The gm of the CDTA pair falls 28% from tt at ss, -40 C, 1.08 V, against about 12% for the bias core's own device, because the pair (four 0.4 um fingers) is not the core's device (one 1.3 um finger) and does not track it across process. Making the pair and the core's gm device one unit is the first step. This is not fixed yet.
 
 Local loop measured inside the filter
    Breaking the z load's loop at its pair gate inside the whole filter gave a loop gain above 100 at 1 GHz, because the filter's own loops share the z node and add their gain. The ``stability`` bench now breaks each z load's loop in a block bench of the four CDTAs on the real bias chain, apart from the filter's loops, where the loop gain crosses one near 206 MHz with 87 degrees of margin at tt.

@@ -130,7 +130,7 @@ TREE_PORTS = ('iref itrim vbcg vref ibcg1 ibcg2 ibcg3 ibcg4 ibgm1 ibgm2 ibgm3 ib
 TREE = [
     mos('MR', 'n', 'iref', 'iref', 'vss', 10, 0.5, 5, 'reference diode, 2 uA a finger'),
     mos('MRB', 'n', 'rk', 'iref', 'vss', 4, 0.5, 2, '4 uA'),
-    mos('MRK', 'n', 'rp', 'vbcg', 'rk', 2.5, 0.5, 1, 'cascode, Vds of MRB near MR'),
+    mos('MRK', 'n', 'rp', 'vref', 'rk', 2.5, 0.5, 1, 'cascode, Vds of MRB near MR, gate on vref so that vbcg does not hold itself off'),
     mos('MRP', 'p', 'rp', 'rp', 'vdd', 10, 1, 5, 'diode, 0.9 uA a finger'),
     mos('MC1', 'p', 'ibcg1', 'rp', 'vdd', 6, 1, 3, '3 uA'),
     mos('MC2', 'p', 'ibcg2', 'rp', 'vdd', 6, 1, 3, '3 uA'),
