@@ -15,8 +15,11 @@ BENCH_LEVEL = 0.3
 SWEEP = "ac dec 50 10k 100meg"
 F0_SWEEP = "ac dec 20 30k 3meg"
 TRAN_OPTIONS = (".options method=gear reltol=1e-4",)
-# newton and gmin stepping fail on this circuit and cost seconds before source stepping, which converges
+# newton and gmin stepping fail on this circuit and cost seconds, so the first try goes straight to source
+# stepping; a deck whose operating point still fails is run again with each retry in turn
 OP_OPTIONS = (".options noopiter gminsteps=0",)
+OP_RETRIES = (".options noopiter gminsteps=0 itl6=100", ".options itl1=500")
+OP_FAILED = ("operating point could not be simulated", "transient op failed")
 TRIM_RATIO = 0.94
 
 
@@ -142,8 +145,24 @@ def deck(title, corner, body, control, temp=None, vdd=None, options=()):
     )
 
 
-def run(corner, name, text):
-    """Run one deck in the corner's folder; any ngspice error or missing output fails."""
+def run(corner, name, text, transient_op=True):
+    """Run one deck in the corner's folder; any ngspice error or missing output fails.
+
+    A failed operating point is tried again with each of OP_RETRIES in place of OP_OPTIONS. A deck
+    whose loop break (a huge inductor and capacitor) cannot settle in a pseudo-transient says
+    transient_op=False, and an operating point that needed ngspice's transient fallback fails it too."""
+    failures = OP_FAILED if transient_op else OP_FAILED + ("transient op started",)
+    attempts = [text] + [text.replace(OP_OPTIONS[0], retry, 1) for retry in OP_RETRIES if OP_OPTIONS[0] in text]
+    for attempt, deck_text in enumerate(attempts):
+        output = _run_once(corner, name, deck_text)
+        if not any(failure in output.lower() for failure in failures):
+            break
+        if attempt == len(attempts) - 1:
+            raise BenchError(f"no operating point for {name} with any option set")
+    return _check(corner, name, output)
+
+
+def _run_once(corner, name, text):
     path = os.path.join(corner.directory, name + ".sp")
     log = os.path.join(corner.directory, name + ".log")
     with open(path, "w") as handle:
@@ -153,12 +172,16 @@ def run(corner, name, text):
         handle.write(result.stdout)
         handle.write(result.stderr)
     output = result.stdout + result.stderr
-    if result.returncode != 0:
+    if result.returncode != 0 and not any(failure in output.lower() for failure in OP_FAILED):
         raise BenchError(f"ngspice failed on {path} (exit {result.returncode}), see {log}")
+    return output
+
+
+def _check(corner, name, output):
     for line in output.splitlines():
         lowered = line.lower()
         if lowered.startswith("error") or "simulation interrupted" in lowered or "timestep too small" in lowered:
-            raise BenchError(f"ngspice: {line.strip()} in {path}")
+            raise BenchError(f"ngspice: {line.strip()} in {os.path.join(corner.directory, name + '.sp')}")
     return output
 
 

@@ -54,11 +54,10 @@ def block_bench(corner, cell):
     loads = {"zload": ("z1", "ibz1"), "zload_q": ("z3", "ibz3")}
     for load, (node, bias) in loads.items():
         if load == cell:
+            # series voltage injection at the pair gate, whose impedance is far above the z node's
             lines += [
                 f"xload_{load} {node}_gate {node} vref {bias} vdd 0 {load}_open",
-                f"lbreak {node} {node}_gate 1k",
-                f"cinject {node}_gate {node}_inject 1",
-                f"vinject {node}_inject 0 dc 0 ac 1",
+                f"vinject {node}_gate {node} dc 0 ac 1",
             ]
         else:
             lines.append(f"xload_{load} {node} vref {bias} vdd 0 {load}")

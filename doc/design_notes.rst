@@ -70,7 +70,10 @@ Slow corner out of range (open)
    At the slow process the untrimmed f0 is 0.695 MHz (``codes``), so the trim at 27 C runs to the top codes. The gm of the CDTA pair falls 28% from tt at ss, -40 C, 1.08 V, against about 12% for the bias core's own device, because the pair (four 0.4 um fingers) is not the core's device (one 1.3 um finger) and does not track it across process. Making the pair and the core's gm device one unit is the first step. This is not fixed yet.
 
 Local loop measured inside the filter
-   Breaking the z load's loop at its pair gate inside the whole filter gave a loop gain above 100 at 1 GHz, because the filter's own loops share the z node and add their gain. The ``stability`` bench now breaks each z load's loop in a block bench of the four CDTAs on the real bias chain, apart from the filter's loops, where the loop gain crosses one near 206 MHz with 87 degrees of margin at tt.
+   Breaking the z load's loop at its pair gate inside the whole filter gave a loop gain above 100 at 1 GHz, because the filter's own loops share the z node and add their gain. The ``stability`` bench breaks each z load's loop in a block bench of the four CDTAs on the real bias chain, apart from the filter's loops.
+
+Loop break with a huge inductor and capacitor
+   The first loop break (1 kH to the gate, 1 F to the injection) needed ngspice's transient fallback for the operating point at the slow corner, where the inductor and capacitor never settle, so the z node sat at 1.04 V against 0.01 V at the gate and the loop gain read 1e-5. The bench now injects a series voltage at the pair gate, whose impedance (a few fF) lies far above the z node's, so the operating point is the closed loop's. The margin is 90.5 degrees at tt (87.3 with the inductor break, where that converged).
 
 Start-up with stand-in loads
    The first start-up bench loaded the bias core with single diodes. Loaded by the bias tree and four CDTAs with 10 MOhm bench paths on the integrator nodes, the reference took 50 us to settle within 1%, as the integrator nodes charged through those paths. The bench now powers the whole filter, whose own loops set the integrator nodes, with a sense source between the core and the bias tree, and settles in 0.94 us at tt.
@@ -78,8 +81,8 @@ Start-up with stand-in loads
 Trim threshold and damping ratio
    With equal HP and LP gains the search would stop where |HP| = |LP|, but the filter's HP path reads about 6% low against its LP path at tt, and the first transient trim ended at f0 = 0.966 MHz. The tester's threshold ``trim_ratio`` is 0.94, set from the typical simulation so that the search stops within half a step of 1 MHz. The damping ratio gL3/g3 was 3:4 in the plan and gave Q = 0.888; it is 0.64 (three fingers of 0.85 times the CDTA's width against four), which gives 0.707 at tt.
 
-Operating point of the CDTA bench at -40 C
-   At the slow corner and at -40 C, ngspice's gmin and source stepping fail on ``cdta_ac`` and on the filter's -40 C runs, and the operating point comes from the transient fallback, which signoff notes. The bias core has a start-up branch, so the fallback settles in the running state (the figures match the neighbouring corners), but the benches do not yet give ngspice a starting point of their own.
+Operating points
+   Newton iteration and gmin stepping fail on the whole filter at every corner and cost about 4 s before source stepping converges, so the filter benches go straight to source stepping (0.65 s). Where that fails (slow, -40 C), the deck is run again with spice3 source stepping in 100 steps and then with the full default sequence. On ``cdta_ac`` at the slow corner and at -40 C the operating point still comes from the transient fallback, which signoff notes. The bias core has a start-up branch, so the fallback settles in the running state (the figures match the neighbouring corners), but that deck does not yet give ngspice a starting point of its own.
 
 Noise (stretch, open)
    The integrated low-pass noise is 66 nA rms at tt (``noise``), which gives 34.5 dB against the 60 dB stretch row. The noise of the input stages' bias sinks reaches z directly. This is not analysed further yet.
