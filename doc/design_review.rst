@@ -84,7 +84,7 @@ A second reading of the plan against the specification, again without simulation
      - Rows ``q_corners`` and ``thd`` at every corner.
    * - S3
      - serious
-     - Any die. w0^2 = k g2 g4 / (C1 C2), where k is the summer's gain from its n input to x+, and the |HP| / |LP| ratio that the trim compares does not contain k. A die with k 5% high trims with f0 2.5% high, and mismatch of the ``hp`` and ``lp`` output mirrors adds half its value. Held on the schematic: after each sample's own trim, f0 over -40 to 125 C spreads from -14.3 to +7.0% across 30 samples.
+     - Any die. w0^2 = k g2 g4 / (C1 C2), where k is the summer's gain from its n input to x+, and the |HP| / |LP| ratio that the trim compares does not contain k. A die with k 5% high trims with f0 2.5% high, and mismatch of the ``hp`` and ``lp`` output mirrors adds half its value. Held on the schematic: after each sample's own trim, f0 over -40 to 125 C spreads from -14.7 to +8.2% across 30 samples.
      - The ``q`` bench prints each sample's trimmed f0 error (``f0_error_pct``), judged by the project's own row ``f0_mismatch``. The mirrors are not yet sized for it.
      - Own row ``f0_mismatch`` (listed in ``signoff/pending``).
 

@@ -29,29 +29,29 @@ The table holds every locked row of the specification and the project's own rows
 
 | row | limit | tt | slow | fast | met |
 |---|---|---|---|---|---|
-| function_typical (trim, f0 error) | -5 to 5 % | 0.57 | | | yes |
-| function_corners (trim, f0 error) | -5 to 5 % | 0.57 | no figure | 3.76 | no |
-| f0_trimmed_low (trim_pvt) | at least 0.95 MHz | 0.883 | no figure | 0.919 | no |
-| f0_trimmed_high (trim_pvt) | at most 1.05 MHz | 1.081 | no figure | 1.131 | no |
-| span_low (codes, 27 C) | at most 0.70 MHz | 0.676 | | | yes |
-| span_high (codes, 27 C) | at least 1.30 MHz | 1.260 | | | no |
-| step (codes, 27 C) | at most 1.5 % | 1.08 | 1.17 | 1.00 | yes |
-| untrimmed (codes, 27 C) | 0.70 to 1.30 MHz | 0.988 | 0.695 | 1.400 | no |
-| q_corners (q) | 0.6363 to 0.7777 | 0.757 | no figure | 0.598 | no |
-| q_mismatch (q, 30 samples) | 0.6363 to 0.7777 | 0.510 to 0.834 | | | no |
-| thd (thd, 100 kHz, 5 uA) | at most 1 % | 0.21 | 3.08 | 0.71 | no |
-| supply (supply, code 64) | at most 0.9 mA | 0.653 | | | yes |
-| cdta_bandwidth (cdta_ac, 1.08 V) | at least 30 MHz | | 188 (125 C), 200 (-40 C) | | yes, on the schematic (no layout yet) |
+| function_typical (trim, f0 error) | -5 to 5 % | 0.68 | | | yes |
+| function_corners (trim, f0 error) | -5 to 5 % | 0.68 | -15.0 | 4.18 | no |
+| f0_trimmed_low (trim_pvt) | at least 0.95 MHz | 0.878 | 0.661 | 0.913 | no |
+| f0_trimmed_high (trim_pvt) | at most 1.05 MHz | 1.094 | 1.050 | 1.138 | no |
+| span_low (codes, 27 C) | at most 0.70 MHz | 0.673 | | | yes |
+| span_high (codes, 27 C) | at least 1.30 MHz | 1.271 | | | no |
+| step (codes, 27 C) | at most 1.5 % | 1.09 | 1.17 | 1.01 | yes |
+| untrimmed (codes, 27 C) | 0.70 to 1.30 MHz | 0.988 | 0.693 | 1.406 | no |
+| q_corners (q) | 0.6363 to 0.7777 | 0.750 | 0.895 | 0.603 | no |
+| q_mismatch (q, 30 samples) | 0.6363 to 0.7777 | 0.520 to 0.840 | | | no |
+| thd (thd, 100 kHz, 5 uA peak) | at most 1 % | 0.30 | 2.90 | 0.32 | no |
+| supply (supply, code 64) | at most 0.9 mA | 0.656 | | | yes |
+| cdta_bandwidth (cdta_ac, 1.08 V) | at least 30 MHz | | 186 (125 C), 194 (-40 C) | | yes, on the schematic (no layout yet) |
 | model_agreement (model) | -2 to 2 % | not built | | | no |
-| stability (stability) | at least 60 deg | 87.3 | no figure | 89.4 | no |
-| startup_time (startup) | at most 20 us | 0.94 | 0.74 | 1.57 | yes |
+| stability (stability) | at least 60 deg | 90.5 | 90.0 | 92.9 | yes |
+| startup_time (startup) | at most 20 us | 0.94 | 0.76 | 1.57 | yes |
 | startup_current (startup) | at least 1 uA | 10.1 | 6.24 | 18.3 | yes |
 | sar_bench | 0 failures | not built | | | no |
 | sar_reset | 0 unknown outputs | 0 | | | yes |
 | route_violations, setup and hold slack | 0, at least 0 ns | not built | | | no |
 | cdta_sign (cdta_ac, own row) | Iz/Ip positive | +1 | +1 | +1 | yes |
-| f0_mismatch (q, 30 samples, own row) | -5 to 5 % | -14.3 to +7.0 | | | no |
-| dynamic_range (noise, stretch) | at least 60 dB | 34.5 | 39.7 | 32.6 | stretch, not met |
+| f0_mismatch (q, 30 samples, own row) | -5 to 5 % | -14.7 to +8.2 | | | no |
+| dynamic_range (noise, stretch) | at least 60 dB | 34.5 | 35.9 | 32.5 | stretch, not met |
 
 Q is the low-pass gain at f0 over its DC gain, and f0 is the frequency at which the low-pass output lags the current entering `iin` by 90 degrees more than at DC. Both are read against the pin current, not the bench source. The trimmed rows (`q`, `thd`, `trim_pvt`, `noise`) first trim at 27 C and 1.2 V, then measure at the corner's supply and at -40, the corner's own and 125 C. `trim` runs the SAR in a transient at the corner's own supply and temperature.
 
