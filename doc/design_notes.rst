@@ -51,6 +51,15 @@ Double clock edges
 Lowercase path
    ngspice lowercases the d_cosim path, so a folder with capitals silently loaded no logic while ngspice exited 0. The trim bench links the compiled logic into its run folder under a lowercase name.
 
+Unknown test on a concatenation
+   Icarus 13 returned 1 for ``$isunknown({code, done})`` with every bit known, so the SAR's testbench counted false unknowns. Each output is now tested on its own.
+
+Exit code of the SAR's testbench
+   ``$fatal`` printed after the summary line, and ``vvp`` piped through ``tee`` in make hid the exit code. The testbench ends with ``$stop`` under ``vvp -N``, which exits 1, and make returns vvp's status.
+
+Vector writes inside a parameter loop
+   Writing operating-point results into a vector element (``let v[k] = ...``) inside an alterparam and reset loop crashed ngspice 45 after four steps, while the loop alone ran 20 steps. The benches print or write each value instead.
+
 Second analysis after the transient
    Any analysis after the transient in the same ngspice run meets a finished Icarus run, drops the code pins to 0 and once hung. The transient deck ends with ``quit`` and the AC run at the found code is a separate ngspice run.
 
