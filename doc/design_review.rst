@@ -92,3 +92,5 @@ Change after the review
 -----------------------
 
 The CDTA's p input no longer passes through mirrors. The drain of its common-gate device goes straight into z, so current into p lowers the current that the device draws from z and Iz = Ip - In keeps the sign that R1 requires, while the n input still reaches z through one PMOS mirror. The two mirrors of the first cut lost 17% and 6% of the input current between them. This change was checked here by simulation (``cdta_ac`` prints ``iz_ip_sign`` = 1 and an input gain of 0.98 at every corner, and the transient trim at tt locks without latching); it has not been read by reviewers who had no part in it.
+
+Two smaller changes follow from it. The n input runs at 24 uA like the p input, so that the DC currents balance at z, and each CDTA's input stage draws 2 x 24 uA plus 2 x 3 uA of bias instead of 5 x 12 uA. The bias core has two outputs, ``iref`` for the bias tree and ``idac`` for the DAC's input, where the plan listed ``iref`` alone. The whole filter draws 0.656 mA at code 64 (``supply`` at tt, schematic), within the 0.9 mA row.
