@@ -56,7 +56,7 @@ The plan was read against the specification by reviewers who had no part in it, 
      - not a fault
      - A reviewer held that alterparam with reset draws a new mismatch sample at each step, so that a trim search would see a different die each time.
      - None. With the kit's mismatch models and a fixed seed, a device current read before and after two alterparam and reset cycles was identical.
-     - ``q_mismatch`` searches in separate runs of one seed.
+     - ``q_mismatch`` searches in separate runs of one seed. Checked in this project too: for three mismatch samples, |HP|/|LP| at 1 MHz agreed to six digits between the search's run and the sweep's run at the same code.
 
 Second review of the plan
 -------------------------
@@ -74,7 +74,7 @@ A second reading of the plan against the specification, again without simulation
      - Covered by
    * - S1
      - serious
-     - Slow corner with CDTA poles near 60 MHz and Rz of 1 MOhm. With one pole per CDTA the damping term is 1/Q - 3 f0/fp, so excess phase raises the real Q while the band-pass bandwidth reads it lower. A bandwidth Q of 0.725 hides a low-pass peaking that equals a Q of 0.774, and 0.798 with mismatch. Held on the schematic at tt: the bandwidth gives 0.685 where the low-pass gain at f0 gives 0.707.
+     - Slow corner with CDTA poles near 60 MHz and Rz of 1 MOhm. With one pole per CDTA the damping term is 1/Q - 3 f0/fp, so excess phase raises the real Q while the band-pass bandwidth reads it lower. A bandwidth Q of 0.725 hides a low-pass peaking that equals a Q of 0.774, and 0.798 with mismatch. Held on the schematic: at tt the ``q`` bench reads 0.650 from the bandwidth where the low-pass gain at f0 gives 0.750 (worst of -40, 27 and 125 C after the 27 C trim).
      - Q is the low-pass gain at the 90 degree point over its DC gain, for the transistors and for the model. The damping ratio gL3/g3 (0.64) was set from that figure. The bench still prints the bandwidth figure as ``q_bandwidth``.
      - Rows ``q_corners`` and ``q_mismatch``.
    * - S2
