@@ -6,33 +6,37 @@
 * bias, trim dac and distribution
 xbias iref idac vdd vss bias
 xdac idac itrim code6 code5 code4 code3 code2 code1 code0 vdd vss dac
-xtree iref itrim vbcg vref ibcg1 ibcg2 ibcg3 ibcg4 ibgm1 ibgm2 ibgm3 ibgm4 ibz1 ibz3 vdd vss bias_tree
+xtree iref itrim vlg vcp vzo vref1 vref3 vref24 ibcg1 ibcg2 ibcg3 ibcg4 ibgm1 ibgm2 ibgm3 ibgm4 ibz1 ibz3 vdd vss bias_tree
 
 * summer: hp = -(iin - lp' - bp'), z loaded by 1/g
-xsummer iin sum_n z1 int1_p hp vbcg ibcg1 ibgm1 vref vdd vss cdta
-xload1 z1 vref ibz1 vdd vss zload
+xsummer iin sum_n z1 int1_p hp vlg vcp vzo ibcg1 ibgm1 vref1 vdd vss cdta
+xload1 z1 vref1 vcp ibz1 vdd vss zload
 
 * integrator 1
-xint1 int1_p int1_n z2 int2_p damp_n vbcg ibcg2 ibgm2 vref vdd vss cdta
+xint1 int1_p int1_n z2 int2_p damp_n vlg vcp vzo ibcg2 ibgm2 vref24 vdd vss cdta
 xc1 z2 vss cap_cmim w=115.47u l=115.47u
 
 * damping: bp, gain g3/gL3 back into the summer
-xdamp damp_p damp_n z3 sum_n bp vbcg ibcg3 ibgm3 vref vdd vss cdta
-xload3 z3 vref ibz3 vdd vss zload_q
+xdamp damp_p damp_n z3 sum_n bp vlg vcp vzo ibcg3 ibgm3 vref3 vdd vss cdta
+xload3 z3 vref3 vcp ibz3 vdd vss zload_q
 
 * integrator 2
-xint2 int2_p int2_n z4 sum_n lp vbcg ibcg4 ibgm4 vref vdd vss cdta
+xint2 int2_p int2_n z4 sum_n lp vlg vcp vzo ibcg4 ibgm4 vref24 vdd vss cdta
 xc2 z4 vss cap_cmim w=115.47u l=115.47u
 
-* estimated wire loads
+* estimated wire loads between cells
 cw_sum_n sum_n vss 12f
 cw_int1_p int1_p vss 8f
 cw_int2_p int2_p vss 8f
 cw_damp_n damp_n vss 8f
 cw_z1 z1 vss 5f
 cw_z3 z3 vss 5f
-cw_vbcg vbcg vss 20f
-cw_vref vref vss 20f
+cw_vlg vlg vss 20f
+cw_vcp vcp vss 20f
+cw_vzo vzo vss 20f
+cw_vref1 vref1 vss 10f
+cw_vref3 vref3 vss 10f
+cw_vref24 vref24 vss 15f
 cw_iin iin vss 10f
 cw_lp lp vss 10f
 cw_bp bp vss 10f

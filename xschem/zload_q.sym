@@ -7,24 +7,27 @@ template="name=x1"
 V {}
 S {}
 E {}
-L 4 -60 -20 60 -20 {}
-L 4 -60 100 60 100 {}
-L 4 -60 -20 -60 100 {}
-L 4 60 -20 60 100 {}
-B 5 -82.5 -2.5 -77.5 2.5 {name=z dir=inout}
+L 4 -60 -60 60 -60 {}
+L 4 -60 60 60 60 {}
+L 4 -60 -60 -60 60 {}
+L 4 60 -60 60 60 {}
+B 5 77.5 -2.5 82.5 2.5 {name=z dir=inout}
+L 4 60 0 80 0 {}
+T {z} 55 -6 0 1 0.2 0.2 {}
+B 5 -82.5 -22.5 -77.5 -17.5 {name=vref dir=in}
+L 4 -80 -20 -60 -20 {}
+T {vref} -55 -26 0 0 0.2 0.2 {}
+B 5 -82.5 -2.5 -77.5 2.5 {name=vcp dir=in}
 L 4 -80 0 -60 0 {}
-T {z} -55 -6 0 0 0.2 0.2 {}
-B 5 -82.5 17.5 -77.5 22.5 {name=vref dir=inout}
+T {vcp} -55 -6 0 0 0.2 0.2 {}
+B 5 -82.5 17.5 -77.5 22.5 {name=ibias dir=in}
 L 4 -80 20 -60 20 {}
-T {vref} -55 14 0 0 0.2 0.2 {}
-B 5 -82.5 37.5 -77.5 42.5 {name=ibias dir=inout}
-L 4 -80 40 -60 40 {}
-T {ibias} -55 34 0 0 0.2 0.2 {}
-B 5 -82.5 57.5 -77.5 62.5 {name=vdd dir=inout}
-L 4 -80 60 -60 60 {}
-T {vdd} -55 54 0 0 0.2 0.2 {}
-B 5 -82.5 77.5 -77.5 82.5 {name=vss dir=inout}
-L 4 -80 80 -60 80 {}
-T {vss} -55 74 0 0 0.2 0.2 {}
-T {@symname} 0 105 0 0 0.25 0.25 {hcenter=true}
-T {@name} 0 -40 0 0 0.25 0.25 {hcenter=true}
+T {ibias} -55 14 0 0 0.2 0.2 {}
+B 5 -2.5 -82.5 2.5 -77.5 {name=vdd dir=inout}
+L 4 0 -80 0 -60 {}
+T {vdd} 0 -55 0 0 0.2 0.2 {hcenter=true}
+B 5 -2.5 77.5 2.5 82.5 {name=vss dir=inout}
+L 4 0 60 0 80 {}
+T {vss} 0 43 0 0 0.2 0.2 {hcenter=true}
+T {@symname} 0 -20 0 0 0.25 0.25 {hcenter=true}
+T {@name} 65 -80 0 0 0.25 0.25 {}
