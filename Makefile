@@ -6,13 +6,13 @@ XSCHEM_HOME := $(BUILD)/xschem_home
 export PDK ?= ihp-sg13g2
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: all setup netlists unit signoff test trim clean
+.PHONY: all setup netlists unit signoff test trim crossings clean
 
-all: setup netlists sar
+all: setup netlists sar layout-joined
 
 # tools of the machine image, python packages from the registry
 setup:
-	@for tool in ngspice xschem iverilog vvp signoff; do \
+	@for tool in ngspice xschem iverilog vvp klayout signoff; do \
 	  command -v $$tool >/dev/null || { echo "missing tool: $$tool"; exit 1; }; done
 	@test -d "$(PDK_ROOT)/ihp-sg13g2" || { echo "missing kit: $(PDK_ROOT)/ihp-sg13g2"; exit 1; }
 	@python3 -c 'import numpy, pytest' 2>/dev/null || python3 -m pip install -q --disable-pip-version-check numpy pytest
@@ -31,6 +31,19 @@ test: unit signoff
 
 trim: all
 	signoff sim signoff/scabiquad.toml trim --corner tt
+
+# the crossings of the specification's ranges, once, outside CI; results go into the design notes
+CROSSING_CORNERS := slow_cold fast_hot_low slow_mos_bcs_passives fast_mos_wcs_passives
+CROSSING_BENCHES := cdta_ac stability startup trim_pvt
+
+crossings: all
+	@mkdir -p $(BUILD)/crossings
+	@for bench in $(CROSSING_BENCHES); do for corner in $(CROSSING_CORNERS); do echo "$$bench $$corner"; done; done | \
+	  xargs -P 4 -L 1 sh -c 'signoff sim benches/crossings.toml $$0 --corner $$1 --out $(BUILD)/crossings/$$0.$$1 \
+	    > $(BUILD)/crossings/$$0.$$1.log 2>&1; echo "$$0 $$1 exit $$?"'
+	@for bench in $(CROSSING_BENCHES); do for corner in $(CROSSING_CORNERS); do \
+	  grep -E "^$$bench $$corner|^row " $(BUILD)/crossings/$$bench.$$corner.log || tail -n 5 $(BUILD)/crossings/$$bench.$$corner.log; \
+	done; done
 
 netlists: $(NETLISTS)
 
@@ -60,6 +73,8 @@ $(BUILD)/sar/sar_tb.vvp: $(SAR_TESTBENCH) $(SAR_RTL)
 # -N turns the testbench's $stop into exit code 1
 sar-test: $(BUILD)/sar/sar_tb.vvp
 	@vvp -N $< > $(BUILD)/sar/sar_tb.log; status=$$?; cat $(BUILD)/sar/sar_tb.log; exit $$status
+
+include layout/layout.mk
 
 clean:
 	rm -rf $(BUILD)

@@ -4,6 +4,13 @@ vdd vdd 0 {vdd}
 vss vss 0 0
 vbench v03 0 0.3
 
+* cells other than the device under test, for a configuration that lists the cdta alone
+.include $ROOT/build/xschem/bias.spice
+.include $ROOT/build/xschem/dac.spice
+.include $ROOT/build/xschem/bias_tree.spice
+.include $ROOT/build/xschem/zload.spice
+.include $ROOT/build/xschem/zload_q.spice
+
 * bias core and trim dac at code 54
 xbias iref idac vdd vss bias
 xdac idac itrim code6 code5 code4 code3 code2 code1 code0 vdd vss dac
@@ -14,7 +21,7 @@ rcode3 code3 vss 1k
 rcode2 code2 vdd 1k
 rcode1 code1 vdd 1k
 rcode0 code0 vss 1k
-xtree iref itrim vbcg vref ibcg1 ibcg2 ibcg3 ibcg4 ibgm1 ibgm2 ibgm3 ibgm4 ibz1 ibz3 vdd vss bias_tree
+xtree iref itrim vlg vcp vzo vref1 vref3 vref24 ibcg1 ibcg2 ibcg3 ibcg4 ibgm1 ibgm2 ibgm3 ibgm4 ibz1 ibz3 vdd vss bias_tree
 
 * device under test, norton sources on p and n
 iinp v03 srcp dc 0 ac 1
@@ -26,22 +33,22 @@ rsrcn srcn v03 100k
 csrcn srcn v03 1p
 vin srcn n 0
 vdut vdd vddut 0
-xdut p n z xp xn vbcg ibcg1 ibgm1 vref vddut vss cdta
+xdut p n z xp xn vlg vcp vzo ibcg1 ibgm1 vref1 vddut vss cdta
 viz z zl 0
-xload zl vref ibz1 vdd vss zload
-vixp xp xpl 0
-rxp xpl v03 5k
-vixn xn xnl 0
-rxn xnl v03 5k
+xload zl vref1 vcp ibz1 vdd vss zload
 
-* idle tree outputs into copies of their loads
-xcg2 ibcg2 ibcg2 vss vss sg13_lv_nmos w=2u l=2u ng=1
-xcg3 ibcg3 ibcg3 vss vss sg13_lv_nmos w=2u l=2u ng=1
-xcg4 ibcg4 ibcg4 vss vss sg13_lv_nmos w=2u l=2u ng=1
-xgm2 ibgm2 ibgm2 vss vss sg13_lv_nmos w=5u l=0.5u ng=2
-xgm3 ibgm3 ibgm3 vss vss sg13_lv_nmos w=5u l=0.5u ng=2
-xgm4 ibgm4 ibgm4 vss vss sg13_lv_nmos w=5u l=0.5u ng=2
-xq zq vref ibz3 vdd vss zload_q
+* x outputs into next-stage common-gate inputs
+vixp xp xpl 0
+xnextp xpl nextp_n nextp_z nextp_xp nextp_xn vlg vcp vzo ibcg2 ibgm2 vref24 vdd vss cdta
+xnextp_load nextp_z vref24 vcp ibgm4 vdd vss zload
+vixn xn xnl 0
+xnextn xnl nextn_n nextn_z nextn_xp nextn_xn vlg vcp vzo ibcg3 ibgm3 vref3 vdd vss cdta
+xnextn_load nextn_z vref3 vcp ibz3 vdd vss zload_q
+rnext1 nextp_xp v03 5k
+rnext2 nextp_xn v03 5k
+rnext3 nextn_xp v03 5k
+rnext4 nextn_xn v03 5k
+xidle ibcg4 ibcg4 vss vss sg13_lv_nmos w=3.5u l=4u ng=1
 
 * test current into z for its output resistance
 izt 0 z dc 0 ac 0

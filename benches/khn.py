@@ -15,12 +15,20 @@ BENCH_LEVEL = 0.3
 SWEEP = "ac dec 50 10k 100meg"
 F0_SWEEP = "ac dec 20 30k 3meg"
 TRAN_OPTIONS = (".options method=gear reltol=1e-4",)
-# newton and gmin stepping fail on this circuit and cost seconds, so the first try goes straight to source
-# stepping; a deck whose operating point still fails is run again with each retry in turn
+# the filter's operating point comes from a pseudo-transient from rest with the supplies on: source
+# stepping lands on an unstable equilibrium at ss, -40 C, 1.08 V (integrator 2's p input below its
+# booster's threshold, its common gate a closed switch), which a transient leaves within 5 us; a deck
+# that the transient cannot settle is run again with the homotopies of OP_OPTIONS and each OP_RETRIES
+TRANSIENT_OP = "optran 0 0 0 200n 40u 0"
 OP_OPTIONS = (".options noopiter gminsteps=0",)
 OP_RETRIES = (".options noopiter gminsteps=0 itl6=100", ".options itl1=500")
 OP_FAILED = ("operating point could not be simulated", "transient op failed")
-TRIM_RATIO = 0.94
+# the search keeps a bit while |HP| > TRIM_RATIO |LP|, so it stops on the last code whose f0 lies below
+# 1 MHz (1 + (1 - TRIM_RATIO)/2); one code step of f0 is about 0.6/(54 + code) (gm follows the
+# tail current as I^0.6), so 1 - 0.6/108 centres the final code on 1 MHz at the reset code's step
+GM_EXPONENT = 0.6
+DAC_OFFSET = 54
+TRIM_RATIO = 1.0 - GM_EXPONENT / (DAC_OFFSET + RESET_CODE)
 
 
 class BenchError(Exception):
@@ -84,21 +92,24 @@ def next_stage(outputs):
         "vnext_supply next_vdd 0 {vdd}",
         "xnext_bias next_iref next_idac next_vdd 0 bias",
         "xnext_dac next_idac next_itrim " + " ".join(f"next_code{bit}" for bit in range(BITS - 1, -1, -1)) + " next_vdd 0 dac",
-        "xnext_tree next_iref next_itrim next_vbcg next_vref next_ibcg1 next_ibcg2 next_ibcg3 next_ibcg4"
-        " next_ibgm1 next_ibgm2 next_ibgm3 next_ibgm4 next_ibz1 next_ibz3 next_vdd 0 bias_tree",
+        "xnext_tree next_iref next_itrim next_vlg next_vcp next_vzo next_vref1 next_vref3 next_vref24 next_ibcg1 next_ibcg2"
+        " next_ibcg3 next_ibcg4 next_ibgm1 next_ibgm2 next_ibgm3 next_ibgm4 next_ibz1 next_ibz3 next_vdd 0 bias_tree",
     ]
     for bit, level in zip(range(BITS - 1, -1, -1), code_bits(RESET_CODE)):
         lines.append(f"rnext_code{bit} next_code{bit} {'next_vdd' if level else '0'} 1k")
-    z_bias = ["next_ibz1", "next_ibz3", "next_ibgm4"]
+    z_bias = ["next_ibz1", "next_ibgm4", "next_ibz3"]
+    vref = ["next_vref1", "next_vref24", "next_vref3"]
     for index, output in enumerate(outputs, start=1):
+        load = "zload_q" if z_bias[index - 1] == "next_ibz3" else "zload"
         lines += [
             f"vsense_{output} {output} {output}_load 0",
             f"xnext_{output} {output}_load next_{output}_n next_{output}_z next_{output}_xp next_{output}_xn"
-            f" next_vbcg next_ibcg{index} next_ibgm{index} next_vref next_vdd 0 cdta",
-            f"xnext_{output}_load next_{output}_z next_vref {z_bias[index - 1]} next_vdd 0 zload",
+            f" next_vlg next_vcp next_vzo next_ibcg{index} next_ibgm{index} {vref[index - 1]} next_vdd 0 cdta",
+            f"xnext_{output}_load next_{output}_z {vref[index - 1]} next_vcp {z_bias[index - 1]} next_vdd 0 {load}",
             f"rnext_{output}_xp next_{output}_xp vbench {LOAD_RESISTANCE}",
             f"rnext_{output}_xn next_{output}_xn vbench {LOAD_RESISTANCE}",
         ]
+    lines.append("xnext_idle next_ibcg4 next_ibcg4 0 0 sg13_lv_nmos w=3.5u l=4u ng=1")
     return lines
 
 
@@ -133,29 +144,37 @@ def filter_bench(corner, code, tone="dc 0 ac 1", loads="stage", extra=(), code_p
     return lines
 
 
-def deck(title, corner, body, control, temp=None, vdd=None, options=()):
+def deck(title, corner, body, control, temp=None, vdd=None, options=(), transient_op=True):
     return "\n".join(
         [title, corner.header(temp, vdd)]
         + list(OP_OPTIONS)
         + list(options)
         + list(body)
         + [".control", "set num_threads=1"]
+        + ([TRANSIENT_OP] if transient_op else [])
         + list(control)
         + [".endc", ".end", ""]
     )
 
 
-def run(corner, name, text, transient_op=True):
+def run(corner, name, text, transient_op=True, stepping_first=False):
     """Run one deck in the corner's folder; any ngspice error or missing output fails.
 
-    A failed operating point is tried again with each of OP_RETRIES in place of OP_OPTIONS. A deck
-    whose loop break (a huge inductor and capacitor) cannot settle in a pseudo-transient says
-    transient_op=False, and an operating point that needed ngspice's transient fallback fails it too."""
+    A deck whose operating point fails is run again without TRANSIENT_OP and with OP_OPTIONS, then
+    with each of OP_RETRIES in its place. A deck whose loop break (a huge inductor and capacitor)
+    cannot settle in a pseudo-transient says transient_op=False, and an operating point that needed
+    ngspice's transient fallback fails it. stepping_first tries source stepping before TRANSIENT_OP,
+    and takes its point only where ngspice needed no transient fallback."""
     failures = OP_FAILED if transient_op else OP_FAILED + ("transient op started",)
-    attempts = [text] + [text.replace(OP_OPTIONS[0], retry, 1) for retry in OP_RETRIES if OP_OPTIONS[0] in text]
+    homotopy = text.replace(TRANSIENT_OP + "\n", "", 1)
+    attempts = [text] + ([homotopy] if homotopy != text else [])
+    if stepping_first and homotopy != text:
+        attempts = [homotopy] + attempts
+    attempts += [homotopy.replace(OP_OPTIONS[0], retry, 1) for retry in OP_RETRIES if OP_OPTIONS[0] in homotopy]
     for attempt, deck_text in enumerate(attempts):
         output = _run_once(corner, name, deck_text)
-        if not any(failure in output.lower() for failure in failures):
+        strict = failures + (("transient op started",) if stepping_first and attempt == 0 else ())
+        if not any(failure in output.lower() for failure in strict):
             break
         if attempt == len(attempts) - 1:
             raise BenchError(f"no operating point for {name} with any option set")
@@ -198,6 +217,17 @@ def ac_response(corner, code, name, temp=None, vdd=None):
     return frequency, {key: vectors[key] / vectors["iin"] for key in ("lp", "bp", "hp")}
 
 
+def summer_gain(frequency, response, f0):
+    """|HP/LP| over (f/f0)^2 at the trim frequency, which is 1 when the trim point and f0 agree."""
+    ratio = measure.magnitude_at(frequency, response["hp"], SIGN_FREQUENCY) / measure.magnitude_at(frequency, response["lp"], SIGN_FREQUENCY)
+    return float(ratio / (SIGN_FREQUENCY / f0) ** 2)
+
+
+def lp_stopband_db(frequency, response, low=10e6, high=100e6):
+    """Largest LP gain from low to high, in dB under its gain at the lowest frequency (negative when it falls)."""
+    return measure.band_peak_db(frequency, response["lp"], low, high)
+
+
 def f0_and_q(frequency, response):
     f0 = measure.f0_from_lowpass(frequency, response["lp"])
     return f0, measure.q_from_lowpass(frequency, response["lp"], f0), measure.q_from_bandpass(frequency, response["bp"], f0)
@@ -211,7 +241,9 @@ def hp_gt_lp(corner, code, name, temp=None, vdd=None, ratio=1.0):
         "set wr_singlescale",
         f"wrdata {data} i(vsense_lp) i(vsense_hp)",
     ]
-    run(corner, name, deck(f"scabiquad sign {name}", corner, filter_bench(corner, code), control, temp, vdd))
+    # one operating point for each trial code at the trim's 27 C and 1.2 V, where source stepping finds
+    # the filter's own point; the pseudo-transient, which doubles the run, is the fallback
+    run(corner, name, deck(f"scabiquad sign {name}", corner, filter_bench(corner, code), control, temp, vdd), stepping_first=True)
     values = measure.read_single(data, 2)
     return abs(values[1]) > ratio * abs(values[0])
 

@@ -91,6 +91,24 @@ def q_from_bandpass(frequency, bandpass, f0):
     return f0 / (upper - lower)
 
 
+def magnitude_at(frequency, response, at):
+    """|response| at one frequency, interpolated in log frequency and log magnitude inside the sweep."""
+    frequency = numpy.asarray(frequency, dtype=float)
+    if not frequency[0] <= at <= frequency[-1]:
+        raise MeasureError(f"{at:g} Hz outside the sweep")
+    return float(numpy.exp(numpy.interp(math.log(at), numpy.log(frequency), numpy.log(numpy.abs(response)))))
+
+
+def band_peak_db(frequency, response, low, high):
+    """Largest |response| between low and high, in dB relative to |response| at the lowest frequency."""
+    frequency = numpy.asarray(frequency, dtype=float)
+    band = (frequency >= low) & (frequency <= high)
+    if frequency[0] > low / 100 or frequency[-1] < high or numpy.count_nonzero(band) < 2:
+        raise MeasureError("sweep does not cover the band and a low-frequency reference")
+    magnitude = numpy.abs(response)
+    return float(20.0 * math.log10(numpy.max(magnitude[band]) / magnitude[0]))
+
+
 def max_step_pct(values):
     """Largest change between neighbours, either sign, in percent of the lower code's value."""
     values = numpy.asarray(values, dtype=float)

@@ -4,7 +4,8 @@ import re
 import khn
 import measure
 
-OFF_CURRENT = 50e-9
+# the dac's least bit runs near 40 nA at ff, so only true leakage counts as off
+OFF_CURRENT = 5e-9
 
 
 def parse_show(text):
@@ -55,8 +56,8 @@ def saturated_devices(devices, exempt=()):
     return kept
 
 
-# switches, start-up and devices that are in triode by design, and the bench's next stage
-EXEMPT = (r"\.xdac\.xms", r"\.xbias\.xms", r"\.xbias\.xmvb", r"\.xtree\.xmv2", r"^n\.xnext_")
+# dac switches and code inverters, the start-up branch, and the bench's next stage
+EXEMPT = (r"\.xdac\.xms", r"\.xbias\.xms", r"^n\.xnext_")
 
 
 def worst_margin(devices):

@@ -10,6 +10,7 @@ def body(corner):
     q_values = []
     bandwidth_q_values = []
     f0_errors = []
+    stopband = []
     for temp in sorted({-40.0, corner.temp, 125.0}):
         name = f"q_{temp:g}c".replace("-", "m")
         frequency, response = khn.ac_response(corner, code, name, temp, corner.vdd)
@@ -17,12 +18,14 @@ def body(corner):
         q_values.append(q)
         bandwidth_q_values.append(bandwidth_q)
         f0_errors.append((f0 / 1e6 - 1.0) * 100.0)
+        stopband.append(khn.lp_stopband_db(frequency, response))
     khn.figures(
         {
             "code": code,
             "q": measure.worst(q_values, Q_LOW, Q_HIGH),
             "q_bandwidth": measure.worst(bandwidth_q_values, Q_LOW, Q_HIGH),
             "f0_error_pct": measure.worst(f0_errors, -5.0, 5.0),
+            "lp_stopband_db": max(stopband),
         }
     )
 

@@ -32,5 +32,12 @@ stester_hp_dump tester_hp_sum 0 tester_dump 0 tester_dump_switch
 stester_lp_dump tester_lp_sum 0 tester_dump 0 tester_dump_switch
 .model tester_dump_switch sw vt={vdd / 2} vh=0 ron=10 roff=1e12
 
+* sums held at zero until the first window, so that the operating point has no charge on them
+vtester_clear tester_clear 0 pulse({vdd} 0 {sar_first_edge / 2} 1n 1n 1 2)
+stester_hp_clear tester_hp_sum 0 tester_clear 0 tester_dump_switch
+stester_lp_clear tester_lp_sum 0 tester_clear 0 tester_dump_switch
+
 * comparison, relative so that the decision band is the same at every amplitude
-btester_compare hp_gt_lp 0 v={vdd} / 2 * (1 + tanh(2000 * (v(tester_hp_sum) - {trim_ratio} * v(tester_lp_sum)) / (v(tester_hp_sum) + {trim_ratio} * v(tester_lp_sum) + 1m)))
+* 1 uV of offset holds the output low while both sums are zero, at the operating point and in each dump,
+* instead of at the input bridge's threshold; it is 1e-5 of the sums at the decision
+btester_compare hp_gt_lp 0 v={vdd} / 2 * (1 + tanh(2000 * (v(tester_hp_sum) - {trim_ratio} * v(tester_lp_sum) - 1u) / (v(tester_hp_sum) + {trim_ratio} * v(tester_lp_sum) + 1m)))

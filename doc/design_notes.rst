@@ -1,10 +1,260 @@
 Design notes
 ============
 
-Each entry is a design failure met while the circuit was built, with its cause and its fix. Every figure comes from the schematic netlists. A figure names the bench that showed it; where it came from a one-off characterisation run outside the benches (a deck or a sweep that is not kept in the project), the entry says so.
+Each entry is a design failure met while the circuit was built, with its cause and its fix. Every figure comes from the schematic netlists unless it says extracted. A figure names the bench that showed it; where it came from a one-off characterisation run outside the benches (a deck or a sweep that is not kept in the project), the entry says so. The first group covers the redesign of the CDTA and its bias for the corners and mismatch; the later groups keep the notes of the first circuit, whose sizes have since changed.
 
-CDTA
-----
+Redesign for corners and mismatch
+---------------------------------
+
+Voltage budget at 1.08 V
+   The stack that sets the design is z = vref = tail Vds + pair Vgs, with one PMOS device above z (the z source XMZO, and the z loads' output XP2A), and on the input side the booster's Vgs (the input level) under the n-input mirror and its cascode. At ss, 125 C the tails carry about 1.8 times their typical current after the 27 C trim. The table gives the stack of the final schematic at 1.08 V, at the code that the 27 C trim gives at each corner (105 at slow, 26 at fast), from a one-off operating point of the whole filter per point (the ``trim_pvt`` decks with their analyses replaced by a print of the nodes of integrator 1). Margins are Vds - Vdsat as PSP reports them. ``trim_pvt`` prints the smallest margin of every device at the nine supply and temperature points of each corner.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Stack at 1.08 V
+        - ss, -40 C
+        - ss, 125 C
+        - ff, -40 C
+        - ff, 125 C
+      * - vref = z
+        - 0.82 V
+        - 0.85 V
+        - 0.60 V
+        - 0.58 V
+      * - tail Vds (margin)
+        - 0.40 V (261 mV)
+        - 0.43 V (159 mV)
+        - 0.30 V (174 mV)
+        - 0.31 V (69 mV)
+      * - pair Vds (margin)
+        - 0.23 V (118 mV)
+        - 0.26 V (47 mV)
+        - 0.44 V (335 mV)
+        - 0.50 V (307 mV)
+      * - z source XMZO Vds (margin)
+        - 0.26 V (156 mV)
+        - 0.23 V (53 mV)
+        - 0.48 V (376 mV)
+        - 0.50 V (315 mV)
+      * - input level (input sink margin)
+        - 0.36 V (240 mV)
+        - 0.34 V (114 mV)
+        - 0.30 V (180 mV)
+        - 0.30 V (74 mV)
+      * - n-input cascode XMQC Vds (margin)
+        - 0.23 V (139 mV)
+        - 0.29 V (134 mV)
+        - 0.40 V (308 mV)
+        - 0.45 V (296 mV)
+      * - x-output sink XN2O Vds (margin)
+        - 0.36 V (225 mV)
+        - 0.34 V (77 mV)
+        - 0.30 V (176 mV)
+        - 0.30 V (65 mV)
+
+   ss, 125 C is the tight end: z sits at 0.85 V, so the pair and the PMOS above z share 0.49 V. No cascode fits above z there, so XMZO and the z loads' XP2A are single long devices and the z node's conductance is the PMOS's own. The pair of the z loads (47 mV in the CDTA, 41 mV in the zload) is the smallest margin; see the entry on the margin row.
+
+Crossings
+   ``make crossings`` runs each block's shortest bench once at the crossings of the specification's ranges that the sign-off corners do not reach, on the schematic netlists (``benches/crossings.toml``; the runs below were its benches, two at a time, on the final schematic):
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Bench, figure
+        - ss, -40 C, 1.08 V
+        - ff, 125 C, 1.08 V
+        - ss MOS, bcs passives, 1.2 V
+        - ff MOS, wcs passives, 1.2 V
+      * - ``cdta_ac``, Iz/Ip bandwidth
+        - 49.8 MHz
+        - 58.4 MHz
+        - 61.0 MHz
+        - 52.1 MHz
+      * - ``stability``, smallest phase margin
+        - no operating point
+        - 66.6 deg
+        - 67.9 deg
+        - 69.1 deg
+      * - ``startup``, settling and reference current
+        - 0.32 us, 2.54 uA
+        - 0.05 us, 7.66 uA
+        - 0.51 us, 5.00 uA
+        - 0.41 us, 3.39 uA
+      * - ``trim_pvt``, code and f0 after the 27 C trim
+        - 103, 0.966 to 1.006 MHz
+        - 24, 0.979 to 1.003 MHz
+        - 26, 0.970 to 1.012 MHz
+        - 97, 0.950 to 1.007 MHz
+      * - ``trim_pvt``, smallest margin
+        - 41.4 mV
+        - 53.8 mV
+        - -7.6 mV
+        - 1.1 mV
+      * - ``trim_pvt``, summer figure
+        - 0.992
+        - 0.973
+        - 0.984
+        - 0.979
+
+   Three cases miss. With ss MOS and best-case resistors the trim stops at code 26, and at 1.08 V and 125 C the DAC's cascodes XMC1 and XMC4 are 7.6 mV out of saturation. With ff MOS and worst-case resistors the trim runs to code 97, and at 125 C the x-output sinks of the damping stage and of integrator X4 (XN2O, XN1O) keep only 1 to 6 mV, while f0 falls to 0.950 MHz at 1.08 V, on the row's limit. In both the constant-gm core's resistor moves the currents against the MOS corner, which the sign-off corners do not combine. The stability bench found no operating point for the z load's loop break at ss, -40 C, 1.08 V on the schematic, where the same deck on the extracted CDTA (``stability`` at slow) converges. None of these is mended; they are listed in ``signoff/pending``. ``trim_pvt`` trims at 27 C and 1.2 V and then runs its own nine supply and temperature points, so its rows see the crossings' process and passives only. Its summer figure reads 0.973 to 0.992 here because these runs use the CDTA's schematic, which lacks the wiring that moves the figure by about 0.02 (see the summer gain entry).
+
+Pair and core unit
+   The pair and the bias core's gm device are one unit, a 1.2u/3u finger: the pair is 13 fingers a side and the core's M1 13 fingers at the pair's current per finger, M2 104. A 2 um unit gave 37.8 MHz of Iz/Ip bandwidth at slow where 3 um gave 28 MHz with the first z loads, but its narrower linear range left LP THD at 1.20% at ff, -40 C, 1.32 V (``thd`` at fast, one-off run); at 3 um it is 0.74%. The unit finger at the core's current stays within -0.84 to +0.49% over supply and temperature at every corner (one-off run of the core and DAC).
+
+Source stepping found an unstable equilibrium
+   At ss, -40 C, 1.08 V the operating point found by source stepping had integrator 2's p input 40 mV below its booster's threshold, the booster off and its common gate a closed switch from z to p, and the LP response was that of a latched filter (``trim_pvt`` at slow). A transient started from that point leaves it within 5 us, and a power-up transient settles normally (one-off runs), so the point is an unstable equilibrium. Every filter bench now takes its operating point from a pseudo-transient from rest (ngspice ``optran``, 40 us) and falls back to the homotopies only when that fails; the loop-break decks of ``stability`` and the SAR transient keep source stepping.
+
+z source
+   z's DC current is supplied by XMZO on the line vzo, which must equal the p common gate's bias exactly, or the integrators settle with offsets that the x outputs carry as DC into the next stage. A vzo line built from the trimmed reference's NMOS copy and narrow devices was 16% high at ss, -40 C; a copy of the input-stage bias branch into an NMOS mirror was still 8.5% high at ss, -40 C, 1.08 V and 24% high at ff, -40 C, 1.32 V, because the mirror's output sat at vzo (0.55 to 0.87 V) and its diode at 0.3 V, and the drain-induced threshold shift of a 4 um NMOS in weak inversion is that large (one-off operating points). With 24% the LP output carried -4.6 uA of DC and THD was 8.4% at fast. The mirror output now has a cascode whose gate is a second diode stacked on the mirror's diode, so it copies at the diode's Vds (within 0.7% at ff, -40 C, 1.32 V). XMZO is 18 fingers (108u/3u) for a low Vsg, so that the cascode keeps its margin at ss, 125 C.
+
+Transconductor z loads
+   The first z loads were five-transistor OTAs (a diode-connected pair half over a PMOS mirror). Their conductance carries the pair's output conductance with the opposite sign to the CDTA's x outputs (gm + gds against gm (1 - gds/gm_P)), and was 5 to 9% above the CDTA's transconductance, more so when hot (``cdta_ac``). f0 then moved by 5.8% over temperature at tt after the trim (``trim_pvt``). The z loads are now the CDTA's own xn output path fed back to z (pair, PMOS diodes, one direct PMOS copy and one cascoded copy through an NMOS mirror), so their conductance follows the x outputs' over temperature and f0 stays within 1.3% at tt. Built with the CDTA's 60u/1u loads and 10u/4u mirrors, this loop oscillated at 27 MHz at ff, -40 C, 1.32 V once the summer's z offset was gone (one-off power-up transient); with 0.5 um PMOS and 2 um NMOS mirror devices it is stable there and ``stability`` gives 73 and 75 degrees at tt. At 20u PMOS devices the z loads' pair had 9 mV of margin at ss, 125 C; at 32u (eight fingers) it has 41 mV.
+
+Margin row at slow
+   ``trim_pvt`` finds the smallest margin at ss, 125 C, 1.08 V in the summer's z load, whose pair drain sits at vdd less the Vsg of its PMOS diode XP1D while its source sits at z less the pair's Vgs. Three attempts are recorded, each on the pair of the z load with 0.5 um PMOS devices: 20 um PMOS devices gave 9 mV; 32 um (eight fingers) gave 41 mV on the schematic and 39.7 mV with the extracted CDTA; 48 um (twelve fingers) gave 43.7 mV and moved the summer figure at slow from 1.005 to 0.996 (one-off ``trim_pvt`` at slow with the z load's lines edited). A wider diode lowers its Vsg by only a few millivolts in moderate inversion. The remaining way is a lower z, which the pair's Vgs and the tail's Vds set (the budget above), or the pair in an isolated well; the row stays open at 32 um with the figure of the README.
+
+n-input mirror
+   The n input reaches p through the PMOS mirror XMQD/XMQO and the cascode XMQC. Its gate capacitance puts a pole into the n path, which the summer figure below reads as excess phase: 1.125 at tt with L = 2 um and 0.983 at L = 1 um (first z loads). The cascode's bulk is tied to its own source (a separate n-well), which lowers its Vgs so that XMQO copies closer to XMQD's Vds. The mirror is now 15 fingers of 2.8u/0.5u (42 um of width), sized by the summer figure below.
+
+Summer gain
+   |HP/LP| over (1 MHz/f0)^2 at the trim point is 1 when the n path, the z load and the x outputs are all ideal. With an excess phase wt in the n path, the measured f0 moves to w0 / sqrt(1 - w0 t / Q) while |HP/LP| stays (f/w0)^2, so the figure reads about 1 + w0 t / Q, and the trim, which finds |HP| = |LP|, sets f0 high by half of it. The own row holds it to 0.99 to 1.01. The attempts:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Attempt
+        - tt
+        - slow
+        - fast
+        - Run
+      * - five-transistor z loads, n mirror 60u/1u
+        - 0.969
+        -
+        -
+        - ``trim_pvt``, schematic
+      * - transconductor z loads, n mirror 60u/2u
+        - 1.114 to 1.148
+        -
+        -
+        - ``trim_pvt``, schematic
+      * - faster transconductor z loads, n mirror 60u/1u
+        - 1.028
+        - 1.038
+        - 1.019
+        - ``trim_pvt``, schematic
+      * - the same, extracted CDTA
+        - 1.050
+        - 1.059
+        - 1.040
+        - ``trim_pvt``, extracted
+      * - n mirror 60u/0.5u, extracted
+        - 1.013
+        - 1.021
+        -
+        - one-off ``trim_pvt`` with the mirror's lines edited in the extracted netlist
+      * - n mirror 30u/0.5u, extracted
+        - 0.995
+        - 1.004
+        - 0.984
+        - the same
+      * - n mirror 36u/0.5u, extracted
+        - 0.999
+        - 1.008
+        - 0.989
+        - the same
+      * - n mirror 38.4u/0.5u, drawn and extracted
+        - 0.996
+        - 1.005
+        - 0.986
+        - ``trim_pvt``, extracted
+      * - n mirror 45u/0.5u, drawn and extracted
+        - 1.005
+        - 1.013
+        - 0.995
+        - ``trim_pvt``, extracted
+      * - n mirror 42u/0.5u, drawn and extracted (final)
+        - 0.999
+        - 1.007
+        - 0.989
+        - ``trim_pvt``, extracted
+
+   The drawn wiring of the first layout added about 0.02 at every corner, and drawing the 38.4 um mirror moved the figure 0.003 lower than the edited netlist had given. The figure spreads 0.018 from slow to fast for any mirror width, so the window of 0.02 leaves about 0.001 at each end. Drawn, the figure moved 0.0007 per um from 38.4 to 42 um and 0.002 per um from 42 to 45 um, because each width redraws the mirror's wiring, so the drawn runs scatter by a few thousandths about the trend of the edited ones. The final 42 um misses the row at fast by 0.001, and 45 um misses it at slow by 0.003. The row stays open at 42 um; the trimmed f0 rows, which the figure moves, are met at every corner (0.970 to 1.013 MHz). Shorter than 0.5 um is out of the sizing rule for gain mirrors. With the figure at 1.05, the trimmed f0 was 2.6% high at tt and the f0 spread across mismatch reached +5.2% (``q`` at tt, 30 samples, extracted).
+
+f0 across mismatch
+   The own row holds f0 within 5% across 30 samples at tt, each after its own trim and over -40 to 125 C. The redesigned schematic with a 60u/1u n mirror gave -2.1 to +3.1%. With the extracted CDTA the summer figure of 1.05 moved every sample up by about 2.6%, to +0.9 to +5.2% (three samples out). With the 42u/0.5u n mirror the centre is back (-0.58% at tt without mismatch), but the spread widened from 1.24% to 2.04% sigma, to -5.18 to +3.27% with one sample out (``q`` at tt, 30 samples, extracted), because the summer figure follows the n mirror's ratio and the smaller, shorter mirror matches worse (21 um2 a side against 60 um2). The row stays open with that figure. A larger mirror at the same pole needs the pole moved by other means (a shorter cascode path or a lower gate capacitance per gm), which is not tried.
+
+Trim DAC offset
+   The step row reads f0 between neighbouring codes. At slow and 27 C the pair runs near weak inversion at code 0 and f0 follows the current with an exponent of about 0.8, so the first step was 1.54% with a fixed part of 52 units (``codes`` at slow). The fixed part is 54 units of 106, which gives 1.49 at most there and moves the untrimmed f0 at fast from 1.272 to about 1.285 MHz. The tester's threshold follows the fixed part: 1 - 0.6/(54 + 54).
+
+Stability bench above 300 MHz
+   The series injection at the booster's gate showed the n-input loop's gain rising above one again past 800 MHz, where the gate capacitance carries the injection straight back to the node (``stability``). The sweep ends at 300 MHz, five times the highest crossover (55 MHz), where every loop gain is below 0.5.
+
+Extracted CDTA finger by finger
+   Magic writes each of the drawn CDTA's 403 fingers as its own transistor. With the four filter CDTAs and the three next-stage CDTAs of the benches extracted that way, one operating point and AC sweep took 8.4 times as long as on the schematic (two codes of the ``codes`` deck at tt, 48.7 s against 5.8 s, one-off timing), and ``codes``, ``trim_pvt`` and ``q`` ran past their time-outs. The filter configuration now names its own extraction of the CDTA, Magic's netlist with equal fingers written once with ``m`` (``layout/join_fingers.py``, 69 lines for 403 fingers). A finger's source and drain may be either way round, and its junctions go with them. Joining the fingers into multi-finger devices (``ng``) instead was tried first: it kept the DC point but gave a 15-finger PMOS 17% less drain capacitance (26.5 fF against 32.1 fF in a one-off AC run), because the models count the gate-edge junction per device, and it raised the Iz/Ip bandwidth at slow from 45.4 to 48.2 MHz. With ``m`` the same run gives 32.1 fF and ``cdta_ac`` at slow gives 45.365 and 42.817 MHz, equal to the finger-by-finger netlist to the last digit. One operating point and AC sweep now takes 1.6 times the schematic's. The locked ``cdta_bandwidth`` row is still judged on Magic's own netlist (``signoff/cdta.toml``). Across mismatch a line with ``m`` draws one length and width offset (the kit's dl and dw) for all its fingers, as the schematic's multi-finger devices do, where Magic's netlist draws one for each finger; the threshold and mobility offsets scale with the total area in both, so only the dl and dw share of the mismatch figures is pessimistic.
+
+SAR transient at slow
+   The SAR transient on the extracted CDTA at slow stopped at time zero with too many analog and event-driven alternations (``trim`` at slow). Source stepping failed on each alternation, and ngspice's own transient fallback left the integrators latched (z3 at 0.08 V, z4 at 0.05 V) with charge on the tester's rectified sums, so the comparison changed its logic value from one alternation to the next. The SAR transient now takes the 40 us pseudo-transient of the other filter benches, the tester's sums are held at zero by a switch until the first window opens, and the comparison has 1 uV of offset, 1e-5 of the sums at a decision, so that it is low while both sums are zero. The run then trims to code 106 at slow.
+
+Loop breaks in the extracted CDTA
+   ``stability`` found the booster that senses each CDTA input by its schematic name, which the extracted netlist does not keep, and the extraction adds shorted dummies with their gates on p and n. The loop is now broken at every device line from the input to the booster's output (gp or gn), which are the booster's fingers in either orientation, and any other gate on the input, apart from shorted dummies, fails the bench.
+
+Noise contributors
+   The redesigned filter integrates 43.1 nA rms at its low-pass output from 1 kHz to 10 MHz at tt after its own trim (code 60), which gives a dynamic range of 38.3 dB for the 5 uA peak input against the 60 dB stretch row (``noise`` at tt, extracted CDTA, 60u/1u n mirror; 39.3 dB at slow and 36.7 dB at fast). ngspice's per-device noise of the same deck ranks the blocks by their share of the output noise power:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Block
+        - Share
+        - Largest devices
+      * - bias tree
+        - 39%
+        - z-source line (XMB5T, XMB5R, XMZB, XMZN and XMZD) 15%, input-sink bias branches XMB2 to XMB4 13%, trimmed reference diode XMT0 5.8%
+      * - integrator X4 (low-pass output)
+        - 21%
+        - PMOS output loads 9%, n mirror 3.3%, input-sink bias diode XMB 2.6%
+      * - damping stage X3
+        - 9.9%
+        - n mirror 3.1%, input-sink bias diode 2.5%
+      * - integrator X2
+        - 9.6%
+        - PMOS output loads
+      * - z loads
+        - 8.3%
+        - zload_q output devices 2.2%
+      * - summer X1
+        - 5.0%
+        -
+      * - bias core
+        - 4.7%
+        - M3 and M6
+      * - trim DAC
+        - 2.2%
+        -
+
+   The noise is mostly bias noise that each CDTA copies into its signal nodes: the input sinks copy their bias diode 12 times into p, and vzo's line carries the z-source noise into every z. Filtering these lines with kit capacitors at the CDTAs, or feeding the sinks from a diode of their own size, is the way to the stretch row; neither is built.
+
+Tree clean-up
+   Reading the drawn sheets found an unused copy of the trimmed reference (3.7 uA into a diode that drove nothing), the vcp replica's cascode at 6 um fingers where the CDTA's cascodes have 4 um, and vlg's decoupling capacitor returned to vss although the lines it biases are PMOS gates referred to vdd. The copy is removed, the replica uses 4 um fingers and vlg's capacitor is a PMOS to vdd.
+
+Shared vref carried the summer's signal
+   The summer's z swings with the full input, and its tail couples through the pair's gate capacitance into vref, which reached the integrators and brought LP back to -13 dB between 10 and 40 MHz (one-off AC run). The first decoupling devices had their gates on vss, so they added no capacitance. The tree makes three vref lines (summer and its z load, damping stage and zload_q, both integrators), each from its own replica and with about 10 pF of MOS capacitance with the gate on the line.
+
+Cascode gates that cannot come from a current sink
+   The PMOS output cascodes need vcp near 0.14 V at ss, -40 C, 1.08 V, too low for an NMOS current sink (-26 to -42 mV margins, one-off runs). vcp comes from a load and a cascode replica into an rhigh resistor held by a follower.
+
+Regulated common-gate inputs
+   With plain common gates the input current split against the sinks' and x outputs' conductance lost 3 to 5% (Iz/Ip 0.943 to 0.968 over the corners, one-off block bench). A booster NMOS on each input drives its common gate, which holds the input as a virtual ground: Iz/Ip is 0.99 at slow (``cdta_ac``) and the local loops have 69 and 71 degrees at tt (``stability``). The booster's Vgs sets the input level.
+
+Input stage cut off when cold
+   An 8 uA input stage from the untrimmed reference fell to 5 uA at ss, -40 C, below the 5 uA peak plus the bench's DC, and LP THD reached 4.7% (one-off transient). The stage runs at about 12 uA from a bias that is half trimmed and half untrimmed.
+
+Damping ratio by finger width
+   A zload_q scaled to 0.6 of the zload's device widths gave Q from 0.670 to 0.790 over the corners, because narrow fingers shift Vt with process. zload_q's pair and tail are seven of the zload's 13 fingers at the same finger width, and its own mirrors are internal ratios of 1.
+
+First circuit: CDTA
+-------------------
 
 NMOS mirrors far off
    sg13_lv NMOS devices have an Early voltage of only 1 to 4 V, almost regardless of L, so NMOS mirrors whose output sat at another Vds than their diode were 25 to 45% off (an input-stage sink gave 43 uA for 24 uA, in one-off operating-point runs of the first CDTA). The bias now comes from PMOS sources into NMOS diodes inside the cell, and each NMOS output is held near its diode's Vds by a cascode.
@@ -21,8 +271,8 @@ z resistance too low
 Effective pole too low
    The first cut had its effective pole at 69 MHz at tt (``cdta_ac``), against 100 MHz. Shorter PMOS mirrors (L from 0.3 to 0.2 um), shorter input mirrors and common gates (0.5 to 0.3 um) and a smaller offset device brought it to 105 MHz. A 1 um pair would have lowered vref by 30 mV at a cost of 20 MHz of pole, so the pair stays at 0.5 um.
 
-Bias core and trim DAC
-----------------------
+First circuit: bias core and trim DAC
+-------------------------------------
 
 Supply shift in the plain core
    A plain beta multiplier moved gm by 3 to 5% over 1.08 to 1.32 V (one-off characterisation of a pair device on the core's current), because M2's drain followed the supply and the drain-induced threshold shift is large even at L = 2 um. An NMOS cascode on M2, biased by a stack returned into M2's source, holds it within 0.42%.
@@ -94,4 +344,5 @@ Operating points
    Newton iteration and gmin stepping fail on the whole filter at every corner and cost about 4 s before source stepping converges (a one-off timed deck at tt), so the filter benches go straight to source stepping (0.65 s). Where that fails (slow, -40 C), the deck is run again with spice3 source stepping in 100 steps and then with the full default sequence. On ``cdta_ac`` at the slow corner and at -40 C the operating point still comes from the transient fallback, which signoff notes. The bias core has a start-up branch, so the fallback settles in the running state (the figures match the neighbouring corners), but that deck does not yet give ngspice a starting point of its own.
 
 Noise (stretch, open)
-   The integrated low-pass noise is 66 nA rms at tt (``noise``), which gives 34.5 dB against the 60 dB stretch row. The noise of the input stages' bias sinks reaches z directly. This is not analysed further yet.
+   The first circuit's integrated low-pass noise was 66 nA rms at tt (``noise``), 34.5 dB against the 60 dB stretch row.
+

@@ -40,7 +40,7 @@ The plan was read against the specification by reviewers who had no part in it, 
    * - R6
      - moderate
      - tt, 27 C, code 0 to 1. At gm/Id near 10, gm follows about I^0.65, so the first step is about 1.25%, leaving 0.2 LSB for DNL.
-     - The range stays 0.49 to 1.69 times. The low bits use unit devices of several um2 and each switch scales with its bit's weight.
+     - The range was first 0.49 to 1.69 times; after the redesign the fixed part is 54 units of 106 (0.51 to 1.71 times), because the pair runs nearer weak inversion at slow and its first step there reached 1.54% (design notes). The low bits use unit devices of several um2 and each switch scales with its bit's weight.
      - Rows ``step``, ``span_low`` and ``span_high``.
    * - R7
      - moderate
@@ -94,3 +94,103 @@ Change after the review
 The CDTA's p input no longer passes through mirrors. The drain of its common-gate device goes straight into z, so current into p lowers the current that the device draws from z and Iz = Ip - In keeps the sign that R1 requires, while the n input still reaches z through one PMOS mirror. The two mirrors of the first cut lost 17% and 6% of the input current between them. This change was checked here by simulation (``cdta_ac`` prints ``iz_ip_sign`` = 1 and an input gain of 0.98 at every corner, and the transient trim at tt locks without latching); it has not been read by reviewers who had no part in it.
 
 Two smaller changes follow from it. The n input runs at 24 uA like the p input, so that the DC currents balance at z, and each CDTA's input stage draws 2 x 24 uA plus 2 x 3 uA of bias instead of 5 x 12 uA. The bias core has two outputs, ``iref`` for the bias tree and ``idac`` for the DAC's input, where the plan listed ``iref`` alone. The whole filter draws 0.656 mA at code 64 (``supply`` at tt, schematic), within the 0.9 mA row.
+
+Review of the first circuit
+---------------------------
+
+The first whole circuit met its rows at tt only. An outside reader characterised it at the corners and across mismatch (cases C1 to C9), and a second reader checked the redesign rules against the 1.08 V stack (cases D1 to D5). The redesign answers each case as the table says. Figures are from the redesigned schematic unless they say extracted; the README's results table gives every row at tt, slow and fast, and the design notes give the runs behind each change.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 9 30 38 18
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix, or reason for none
+     - Covered by
+   * - C1
+     - serious
+     - tt, code 56 after the 27 C trim: f0 0.935, 0.998 and 1.057 MHz at 1.08, 1.2 and 1.32 V, because the uncascoded 0.2 um PMOS load copies copied 1.14 to 1.23 at the next stage's input level.
+     - Every PMOS load copy of the x outputs has an output cascode on vcp, whose replica puts the copy at its diode's Vds, and the loads are 6u/1u fingers. XMZO and the z loads' direct PMOS copy sit above z, where no cascode fits at 1.08 V (voltage budget in the design notes); the z loads are copies of the x-output path, so their error follows the outputs'. After the trim f0 stays within 0.970 to 1.013 MHz over supply and temperature at every corner (``trim_pvt``, extracted CDTA).
+     - Rows ``f0_trimmed_low``, ``f0_trimmed_high`` and ``q_corners``.
+   * - C2
+     - serious
+     - ss, -40 C, 1.08 V: the pair fell 26% in gm against 13% for the core's gm device, which was no copy of it, and the tail mirror gave 2.85 to 3.61 for 4.
+     - The core's M1 is 13 fingers of the pair's 1.2u/3u unit at the pair's current per finger. The tail mirror (1:4, 7 um long) copies at its diode's Vds, because the vref replica stacks the pair unit on a tail unit. A unit finger at the core's current stays within -0.84 to +0.49% over supply and temperature at every corner (one-off run of the core and DAC).
+     - Rows ``untrimmed`` and ``function_corners``.
+   * - C3
+     - serious
+     - ss, 125 C, 1.08 V, code 125: the PMOS cascode above z 158 to 212 mV out of saturation, Rz 0.05 MOhm, THD 2.90%, Q 0.895, f0 0.661 MHz.
+     - The stack was budgeted first (design notes). One PMOS device sits above z, the tail's Vds is its diode's Vgs, the input level is a booster's Vgs, and the margin figure skips only the DAC's switched-off bits, the start-up branch and the bench's next stage. The smallest margin is the z loads' pair at ss, 125 C.
+     - Own row ``vds_margin``; rows ``thd``, ``q_corners`` and ``f0_trimmed_low``.
+   * - C4
+     - serious
+     - 27 C, 1.2 V: the summer's gain k was 0.880, 0.936 and 1.001 at slow, tt and fast, and the tester's threshold of 0.94 had been fitted to tt.
+     - The threshold is derived, 1 - 0.6/(54 + 54), the half step at the reset code. The z loads are the CDTA's own xn output path fed back to z, so g1/gL1 holds over temperature. The figure k follows the excess phase of the n path, which the n mirror's pole sets; with that mirror at 42u/0.5u it reads 0.999, 1.007 and 0.989 at tt, slow and fast (``trim_pvt``, extracted), one thousandth short at fast after seven recorded attempts (design notes). The trimmed f0 rows are met.
+     - Own row ``summer_gain`` (listed in ``signoff/pending``).
+   * - C5
+     - serious
+     - tt, 30 samples: trimmed f0 sigma 3.5%, Q sigma 8.4%, from gain mirrors at gm/Id 19 to 20 with 0.6 to 2.6 um2.
+     - PMOS loads 60 um2 each, x-output sinks 40 um2, the pair 47 um2 a side, L of at least 0.5 um everywhere, and the damping ratio a ratio of unit fingers (7/13). The n mirror is 21 um2 a side at 0.5 um, short for the summer figure, and the f0 spread widened with it from 1.24% to 2.04% sigma (not analysed device by device). Q stays within 0.649 to 0.762 and f0 within -5.18 to +3.27% across 30 samples (``q``, extracted), one sample out of the f0 row.
+     - Rows ``q_mismatch`` and ``f0_mismatch``.
+   * - C6
+     - serious
+     - tt: the core's M1 of 0.65 um2 moved f0 by about 1% per 5 mV of offset between -40 and 125 C.
+     - M1 is 13 unit fingers (46.8 um2) and M2 104 of them.
+     - Own row ``f0_mismatch``.
+   * - C7
+     - moderate
+     - tt: LP climbed back to -24 dB at 100 MHz through the shared vref.
+     - Three vref lines (summer, damping stage, integrators), each decoupled by about 10 pF of MOS capacitance with the gate on the line; the common gates are driven by local boosters, so no bias line carries input signal.
+     - Own row ``lp_stopband``.
+   * - C8
+     - moderate (stretch)
+     - tt: 66 nA rms, 34.5 dB.
+     - The redesign did not target noise. It integrates 44.5 nA rms, 38.0 dB, at tt (``noise``, extracted CDTA), and the bias noise that each CDTA copies into its signal nodes leads the ranking in the design notes.
+     - Stretch row ``dynamic_range``.
+   * - C9
+     - minor
+     - The design notes gave 24 uA for input stages that ran at 19.3 uA.
+     - The input sinks carry 12.9 uA (n side) and 25.8 uA (p side) at tt, the figures that the cdta sheet gives from the operating point.
+     - Operating point on the ``cdta`` sheet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 9 30 38 18
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix, or reason for none
+     - Covered by
+   * - D1
+     - serious
+     - ss, 1.08 V, 125 C: tails at 1.9 times nominal; a cascoded mirror output above z needs 0.51 V, and z sat at 0.86 V.
+     - One PMOS device above z (z at 0.85 V there); the tail is held at its diode's Vds by the vref replica. The pair's body stays at vss: an isolated well would lower z by about 80 mV but needs an isolation box round each pair, and the margin at that point is held by the budget otherwise.
+     - Own row ``vds_margin``.
+   * - D2
+     - serious
+     - A cascoded x-output sink does not fit under a common-gate input, and a plain sink diode sits at its own Vgs.
+     - Each input is a regulated common gate held at its booster's Vgs, with the booster at the sinks' density, so the x-output sinks copy within 10 to 20 mV of their diode's Vds at the extremes.
+     - Own rows ``summer_gain`` and ``vds_margin``; rows ``f0_trimmed_low`` and ``f0_trimmed_high``.
+   * - D3
+     - serious
+     - ff, 1.08 V, 125 C: a low-voltage PMOS cascode mirror needs about 0.46 V of Vsg on its diode leg.
+     - Plain PMOS diodes; only the outputs are cascoded, on vcp from a load and cascode replica into an rhigh resistor held by a follower.
+     - Own row ``vds_margin`` at fast.
+   * - D4
+     - serious
+     - 30 samples: 1.4% per ratio and 1% per device from L at 0.2 um; the larger mirrors bring the pole near 63 MHz.
+     - L of at least 0.5 um everywhere. The pole is bounded in its spread rather than held above 100 MHz: ``cdta_ac`` gives 11.3 to 11.6 MHz at slow for the x-output pole with the z loads of the bench, and the CDTA's Iz/Ip bandwidth is 42.9 MHz (125 C) and 45.6 MHz (-40 C) on the extracted cell at slow, 1.08 V.
+     - Rows ``q_corners``, ``q_mismatch`` and ``cdta_bandwidth``.
+   * - D5
+     - moderate
+     - One unit for the pair and the core needs about 52 uA in M1 at L = 1 um for a 10 um2 M1.
+     - The unit is 1.2u/3u at about 0.6 uA; M1 is 13 units and M2 104, and core plus DAC draw about 32 uA.
+     - Row ``supply``.
+
+Changes after these reviews
+---------------------------
+
+The redesign changed the plan in places that no reader outside the work has checked. The CDTA's inputs are regulated common gates, each driven by a booster NMOS with a PMOS load on the line vlg, so the shared vbcg is gone and the input level is the booster's Vgs. The n input reaches the p node through a PMOS mirror and a cascode with its bulk on its own source, and z's DC current comes from a PMOS source on a new line, vzo, made by a copy of the input-stage bias branch. The z loads are copies of the CDTA's xn output path fed back to z. The bias tree makes three vref lines instead of one. The trim DAC's fixed part is 54 units of 106.

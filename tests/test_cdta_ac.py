@@ -25,7 +25,11 @@ def run_deck(tmp_path, sign, pole="50meg"):
             f".param standin_sign={sign} standin_pole={pole}",
         ]
     )
-    (tmp_path / "run.sp").write_text(header + "\n" + body)
+    # the deck includes the other cells' built netlists itself; here they are empty, the stand-ins come first
+    (tmp_path / "build" / "xschem").mkdir(parents=True)
+    for cell in ("bias", "dac", "bias_tree", "zload", "zload_q"):
+        (tmp_path / "build" / "xschem" / f"{cell}.spice").write_text("")
+    (tmp_path / "run.sp").write_text(header + "\n" + body.replace("$ROOT", str(tmp_path)))
     init = os.path.join(MODELS, ".spiceinit")
     shutil.copy(init, tmp_path / ".spiceinit")
     environment = dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=PDK_ROOT, SPICE_USERINIT_DIR=str(tmp_path))

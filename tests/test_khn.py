@@ -1,6 +1,12 @@
+import os
+import re
+
+import numpy
+
 import pytest
 
 import khn
+import measure
 
 
 def test_code_bits_msb_first():
@@ -75,3 +81,64 @@ def test_code_stepping_alters_only_changed_bits():
     assert alters[:7] == [f"alter vcode{bit} dc=0" for bit in range(6, -1, -1)]
     assert alters[7:] == ["alter vcode0 dc=1.2", "alter vcode1 dc=1.2", "alter vcode0 dc=0", "alter vcode0 dc=1.2"]
     assert sum(1 for line in lines if line.startswith("wrdata")) == 4
+
+
+def test_summer_gain_of_an_ideal_filter():
+    frequency = numpy.logspace(4, 8, 201)
+    s = 2j * numpy.pi * frequency
+    w0 = 2 * numpy.pi * 1.02e6
+    denominator = s**2 + s * w0 / 0.707 + w0**2
+    response = {"lp": -(w0**2) / denominator, "hp": -(s**2) / denominator, "bp": -s * w0 / denominator}
+    f0 = measure.f0_from_lowpass(frequency, response["lp"])
+    assert khn.summer_gain(frequency, response, f0) == pytest.approx(1.0, abs=0.002)
+    # an hp path 4% high reads 1.04, a 4% low one 0.96
+    for scale in (1.04, 0.96):
+        scaled = dict(response, hp=scale * response["hp"])
+        assert khn.summer_gain(frequency, scaled, f0) == pytest.approx(scale, abs=0.003)
+
+
+def test_trim_ratio_centres_the_half_step():
+    step = khn.GM_EXPONENT / (54 + khn.RESET_CODE)
+    assert khn.TRIM_RATIO == pytest.approx(1.0 - step)
+    assert 0.99 < khn.TRIM_RATIO < 1.0
+
+
+def test_dac_offset_is_the_drawn_fixed_part():
+    sheet = open(os.path.join(os.path.dirname(__file__), "..", "xschem", "dac.sch")).read()
+    fixed = re.search(r"name=MBF [^}]*\bng=(\d+)", sheet)
+    assert fixed and int(fixed.group(1)) == khn.DAC_OFFSET
+
+
+def test_code_stepping_starts_its_file_afresh():
+    import codes
+
+    lines = codes.stepping("out.txt", [5, 6, 7], 1.2)
+    first_write = next(k for k, line in enumerate(lines) if line.startswith("wrdata"))
+    assert lines.index("set appendwrite") == first_write + 2
+    assert lines.count("set appendwrite") == 1
+
+
+def deck_with_transient_op():
+    return "title\n" + khn.OP_OPTIONS[0] + "\n.control\n" + khn.TRANSIENT_OP + "\nac lin 1 1meg 1meg\n.endc\n.end\n"
+
+
+def test_stepping_first_takes_a_clean_source_stepping_point(monkeypatch):
+    decks = []
+    monkeypatch.setattr(khn, "_run_once", lambda corner, name, text: decks.append(text) or "Source stepping completed")
+    khn.run(None, "sign", deck_with_transient_op(), stepping_first=True)
+    assert len(decks) == 1 and khn.TRANSIENT_OP not in decks[0]
+
+
+def test_stepping_first_falls_back_to_the_pseudo_transient(monkeypatch):
+    decks = []
+    outputs = iter(["Warning: source stepping failed\nNote: Transient op started", "Note: Transient op finished successfully"])
+    monkeypatch.setattr(khn, "_run_once", lambda corner, name, text: decks.append(text) or next(outputs))
+    khn.run(None, "sign", deck_with_transient_op(), stepping_first=True)
+    assert len(decks) == 2 and khn.TRANSIENT_OP not in decks[0] and khn.TRANSIENT_OP in decks[1]
+
+
+def test_plain_run_starts_with_the_pseudo_transient(monkeypatch):
+    decks = []
+    monkeypatch.setattr(khn, "_run_once", lambda corner, name, text: decks.append(text) or "Note: Transient op finished successfully")
+    khn.run(None, "sign", deck_with_transient_op())
+    assert len(decks) == 1 and khn.TRANSIENT_OP in decks[0]

@@ -191,3 +191,35 @@ def test_phase_margin_of_a_loop_held_down_at_low_frequency():
     _, plain_crossover = measure.phase_margin_deg(frequency, two_pole_loop(frequency, 1000, 1e5, 1e8))
     assert crossover == pytest.approx(plain_crossover, rel=0.01)
     assert 40 < margin < 55
+
+
+def test_magnitude_at_interpolates_a_power_law():
+    frequency = numpy.logspace(4, 8, 81)
+    response = (frequency / 1e6) ** 2
+    assert measure.magnitude_at(frequency, response, 1e6) == pytest.approx(1.0, rel=1e-9)
+    assert measure.magnitude_at(frequency, response, 2.2e6) == pytest.approx(2.2**2, rel=1e-6)
+    with pytest.raises(measure.MeasureError):
+        measure.magnitude_at(frequency, response, 2e8)
+
+
+def test_band_peak_of_a_two_pole_lowpass():
+    frequency = numpy.logspace(3, 8, 251)
+    s = 2j * numpy.pi * frequency
+    w0 = 2 * numpy.pi * 1e6
+    lowpass = w0**2 / (s**2 + s * w0 / 0.707 + w0**2)
+    # at 10 MHz a second-order low-pass is 40 dB down, and it keeps falling
+    assert measure.band_peak_db(frequency, lowpass, 10e6, 100e6) == pytest.approx(-40.0, abs=0.1)
+    # a feedthrough that returns at high frequency is the peak, whichever end it sits at
+    bump = lowpass + 0.05 * (frequency > 50e6)
+    assert measure.band_peak_db(frequency, bump, 10e6, 100e6) == pytest.approx(20 * numpy.log10(0.05), abs=0.1)
+    early = numpy.abs(lowpass) + 0.5 * (frequency < 12e6) * (frequency > 9e6)
+    assert measure.band_peak_db(frequency, early, 10e6, 100e6) == pytest.approx(20 * numpy.log10(0.5), abs=0.2)
+
+
+def test_band_peak_needs_the_band_and_a_reference():
+    frequency = numpy.logspace(6, 8, 51)
+    with pytest.raises(measure.MeasureError):
+        measure.band_peak_db(frequency, numpy.ones(51), 10e6, 100e6)
+    frequency = numpy.logspace(3, 7.5, 51)
+    with pytest.raises(measure.MeasureError):
+        measure.band_peak_db(frequency, numpy.ones(51), 10e6, 100e6)

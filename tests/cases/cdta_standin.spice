@@ -2,7 +2,7 @@
 * pole 50 MHz, g = 125 uS, Rz = 2 MOhm, zload 1/g = 8 kOhm
 .param standin_sign=1 standin_pole=50meg
 
-.subckt cdta p n z xp xn vbcg ibcg ibgm vref vdd vss
+.subckt cdta p n z xp xn vlg vcp vzo ibcg ibgm vref vdd vss
 vp p pi 0
 rp pi vbench_in 1k
 vn n ni 0
@@ -18,11 +18,11 @@ gxp vss xp z vref 125u
 gxn xn vss z vref 125u
 .ends cdta
 
-.subckt zload z vref ibias vdd vss
+.subckt zload z vref vcp ibias vdd vss
 rl z vref 8k
 .ends zload
 
-.subckt zload_q z vref ibias vdd vss
+.subckt zload_q z vref vcp ibias vdd vss
 rl z vref 8k
 .ends zload_q
 
@@ -35,9 +35,13 @@ r2 idac vss 100k
 r1 iout vdd 100k
 .ends dac
 
-.subckt bias_tree iref itrim vbcg vref ibcg1 ibcg2 ibcg3 ibcg4 ibgm1 ibgm2 ibgm3 ibgm4 ibz1 ibz3 vdd vss
-vvref vref vss 0.6
-vvbcg vbcg vss 0.7
+.subckt bias_tree iref itrim vlg vcp vzo vref1 vref3 vref24 ibcg1 ibcg2 ibcg3 ibcg4 ibgm1 ibgm2 ibgm3 ibgm4 ibz1 ibz3 vdd vss
+vvref1 vref1 vss 0.6
+vvref3 vref3 vss 0.6
+vvref24 vref24 vss 0.6
+vvlg vlg vss 0.7
+vvcp vcp vss 0.4
+vvzo vzo vss 0.7
 r1 ibcg2 vdd 1meg
 r2 ibcg3 vdd 1meg
 r3 ibcg4 vdd 1meg

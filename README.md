@@ -3,8 +3,8 @@
 scabiquad is the 1 MHz channel filter of a low-IF receiver on IHP SG13G2 `sg13_lv` devices. It is a current-mode Kerwin-Huelsman-Newcomb biquad of four current differencing transconductance amplifiers (CDTAs) with low-pass, band-pass and high-pass current outputs at a Q of 0.707. Every gain in the loop is a ratio of transconductances biased from one constant-gm core, so a 7-bit bias DAC moves f0 and leaves Q and the passband gains alone. The DAC is set once in production by a SystemVerilog successive-approximation register (SAR) that compares the high-pass and low-pass amplitudes of a 1 MHz test tone. The circuit runs from 1.08 to 1.32 V and -40 to 125 C.
 
 ```
-                 bias (constant gm, rppd + rhigh) --iref--> bias_tree --> ibcg, ibgm, ibz, vbcg, vref
-                      \--idac--> dac (code6..code0, 0.49 to 1.69 x) --itrim--/
+   bias (constant gm, rppd + rhigh) --iref--> bias_tree --> ibcg1..4, ibgm1..4, ibz1, ibz3,
+        \--idac--> dac (code6..code0, 0.51 to 1.71 x) --itrim--/      vref1, vref3, vref24, vlg, vcp, vzo
 
    iin --> p [summer X1] z--zload            xp --> p [integrator X2] z--C1 20 pF
             n <-- X3.xp + X4.xp              xn --> hp
@@ -14,50 +14,61 @@ scabiquad is the 1 MHz channel filter of a low-IF receiver on IHP SG13G2 `sg13_l
                                              X4.xp --> X1.n        X4.xn --> lp
 ```
 
+Each CDTA has regulated common-gate inputs (a booster NMOS drives each common gate, so the input sits at the booster's Vgs), a PMOS mirror that carries the n input into the p node, and a PMOS source on vzo that supplies z's DC current, so Iz = Ip - In. Its transconductor is a 13-finger pair of the bias core's gm unit (1.2u/3u) over a 1:4 tail, with cascoded PMOS and NMOS output mirrors for xp and xn. The z loads are copies of the CDTA's xn output path fed back to z, so g1/gL1 = 1 and g3/gL3 = 13/7 are ratios of matched fingers.
+
 ## Pins
 
 | pin | direction | function |
 |---|---|---|
-| `iin` | in | signal current into a common-gate input near 0.33 V |
-| `lp`, `bp`, `hp` | out | inverted low-pass, band-pass and high-pass currents, unity passband gain, for a common-gate input near 0.3 V |
+| `iin` | in | signal current into a regulated common-gate input at 0.30 to 0.36 V |
+| `lp`, `bp`, `hp` | out | inverted low-pass, band-pass and high-pass currents, unity passband gain, into a common-gate input at 0.30 to 0.36 V |
 | `code6` .. `code0` | in | trim code, CMOS levels (reset code 54) |
 | `vdd`, `vss` | supply | 1.08 to 1.32 V |
 
 ## Results
 
-The table holds every locked row of the specification and the project's own rows. Values are from one `signoff run signoff/scabiquad.toml` of the schematic netlists (xschem, with the kit's junction areas and estimated wire loads), except where a row says otherwise. No figure comes from a model or an extracted layout yet. Rows not met are listed, with their reasons, in `signoff/pending`.
+The table holds every locked row of the specification and the project's own rows. Values are from `signoff sim` runs of each bench at each corner (the benches of `signoff run signoff/scabiquad.toml`, 27 C trim and the corner's supply and temperature as each row states). Every filter figure simulates the four CDTAs and the next-stage CDTAs from the extracted layout and the other cells from their schematics; `cdta_bandwidth` is judged on Magic's extraction alone by `signoff/cdta.toml`. No figure comes from a model. A blank cell is a corner at which the row is not judged; figures in brackets are printed there but not judged. Rows not met are listed, with their reasons, in `signoff/pending`.
 
 | row | limit | tt | slow | fast | met |
 |---|---|---|---|---|---|
-| function_typical (trim, f0 error) | -5 to 5 % | 0.68 | | | yes |
-| function_corners (trim, f0 error) | -5 to 5 % | 0.68 | -15.0 | 4.18 | no |
-| f0_trimmed_low (trim_pvt) | at least 0.95 MHz | 0.878 | 0.661 | 0.913 | no |
-| f0_trimmed_high (trim_pvt) | at most 1.05 MHz | 1.094 | 1.050 | 1.138 | no |
-| span_low (codes, 27 C) | at most 0.70 MHz | 0.673 | | | yes |
-| span_high (codes, 27 C) | at least 1.30 MHz | 1.271 | | | no |
-| step (codes, 27 C) | at most 1.5 % | 1.09 | 1.17 | 1.01 | yes |
-| untrimmed (codes, 27 C) | 0.70 to 1.30 MHz | 0.988 | 0.693 | 1.406 | no |
-| q_corners (q) | 0.6363 to 0.7777 | 0.750 | 0.895 | 0.603 | no |
-| q_mismatch (q, 30 samples) | 0.6363 to 0.7777 | 0.520 to 0.840 | | | no |
-| thd (thd, 100 kHz, 5 uA peak) | at most 1 % | 0.30 | 2.90 | 0.32 | no |
-| supply (supply, code 64) | at most 0.9 mA | 0.656 | | | yes |
-| cdta_bandwidth (cdta_ac, 1.08 V) | at least 30 MHz | | 186 (125 C), 194 (-40 C) | | yes, on the schematic (no layout yet) |
+| function_typical (trim, f0 error) | -5 to 5 % | 0.49 | | | yes |
+| function_corners (trim, f0 error) | -5 to 5 % | 0.49 | 1.39 | -0.43 | yes |
+| f0_trimmed_low (trim_pvt) | at least 0.95 MHz | 0.990 | 0.970 | 0.981 | yes |
+| f0_trimmed_high (trim_pvt) | at most 1.05 MHz | 1.005 | 1.013 | 1.004 | yes |
+| span_low (codes, 27 C) | at most 0.70 MHz | 0.591 | (0.468) | (0.769) | yes |
+| span_high (codes, 27 C) | at least 1.30 MHz | 1.355 | (1.091) | (1.735) | yes |
+| step (codes, 27 C) | at most 1.5 % | 1.38 | 1.43 | 1.29 | yes |
+| untrimmed (codes, 27 C) | 0.70 to 1.30 MHz | 0.963 | 0.773 | 1.239 | yes |
+| q_corners (q) | 0.6363 to 0.7777 | 0.700 | 0.675 | 0.740 | yes |
+| q_mismatch (q, 30 samples) | 0.6363 to 0.7777 | 0.649 to 0.762 | | | yes |
+| thd (thd, 100 kHz, 5 uA peak) | at most 1 % | 0.58 | 0.72 | 0.81 | yes |
+| supply (supply, code 64) | at most 0.9 mA | 0.575 | | | yes |
+| cdta_bandwidth (cdta_ac, 1.08 V, Magic's extraction) | at least 30 MHz | | 42.9 (125 C), 45.6 (-40 C) | | yes |
 | model_agreement (model) | -2 to 2 % | not built | | | no |
-| stability (stability) | at least 60 deg | 90.5 | 90.0 | 92.9 | yes |
-| startup_time (startup) | at most 20 us | 0.94 | 0.76 | 1.57 | yes |
-| startup_current (startup) | at least 1 uA | 10.1 | 6.24 | 18.3 | yes |
+| stability (stability) | at least 60 deg | 68.9 | 70.6 | 66.6 | yes |
+| startup_time (startup) | at most 20 us | 0.45 | 0.32 | 0 (settled within the 1 us ramp) | yes |
+| startup_current (startup) | at least 1 uA | 4.03 | 2.54 | 7.65 | yes |
 | sar_bench | 0 failures | not built | | | no |
 | sar_reset | 0 unknown outputs | 0 | | | yes |
 | route_violations, setup and hold slack | 0, at least 0 ns | not built | | | no |
 | cdta_sign (cdta_ac, own row) | Iz/Ip positive | +1 | +1 | +1 | yes |
-| f0_mismatch (q, 30 samples, own row) | -5 to 5 % | -14.7 to +8.2 | | | no |
-| dynamic_range (noise, stretch) | at least 60 dB | 34.5 | 35.9 | 32.5 | stretch, not met |
+| vds_margin (trim_pvt, own row) | at least 50 mV | 63.1 | 39.8 | 53.8 | no |
+| summer_gain (trim_pvt, own row) | 0.99 to 1.01 | 0.999 | 1.007 | 0.989 | no |
+| lp_stopband (q, own row) | at most -36 dB | -40.6 | -40.0 | -41.0 | yes |
+| f0_mismatch (q, 30 samples, own row) | -5 to 5 % | -5.18 to +3.27 | | | no |
+| dynamic_range (noise, stretch) | at least 60 dB | 38.0 | 39.1 | 36.3 | stretch, not met |
 
 Q is the low-pass gain at f0 over its DC gain, and f0 is the frequency at which the low-pass output lags the current entering `iin` by 90 degrees more than at DC. Both are read against the pin current, not the bench source. The trimmed rows (`q`, `thd`, `trim_pvt`, `noise`) first trim at 27 C and 1.2 V, then measure at the corner's supply and at -40, the corner's own and 125 C. `trim` runs the SAR in a transient at the corner's own supply and temperature.
 
 ## Benches
 
-The input is a Norton source, the tone in parallel with 100 kOhm and 1 pF to a 0.3 V bench supply. Each output drives the p input of a `cdta` as the next filter stage, with its own z load, bias chain and supply, through a 0 V sense source; the noise estimate alone loads the outputs with noiseless 5 kOhm resistors, so that it counts the filter's own noise. Code pins come through 1 kOhm, from the SAR's bridges with 1 ns edges in `trim` and from static levels elsewhere. The tester in `trim` loads the outputs with its own 5 kOhm to 0.3 V, rectifies and averages the high-pass and low-pass currents over each clock period and returns the sign of |HP| - 0.94 |LP| to the SAR. Block benches (`cdta_ac`, `stability`) load x outputs with 5 kOhm to 0.3 V.
+The input is a Norton source, the tone in parallel with 100 kOhm and 1 pF to a 0.3 V bench supply. Each output drives the p input of a `cdta` as the next filter stage, with its own z load, bias chain and supply, through a 0 V sense source; the noise estimate alone loads the outputs with noiseless 5 kOhm resistors, so that it counts the filter's own noise. Code pins come through 1 kOhm, from the SAR's bridges with 1 ns edges in `trim` and from static levels elsewhere. The tester in `trim` loads the outputs with its own 5 kOhm to 0.3 V, rectifies and averages the high-pass and low-pass currents over each clock period and returns the sign of |HP| - 0.9944 |LP| to the SAR; the threshold 1 - 0.6/(54 + 54) centres the search's last half step at the reset code (f0 follows the DAC current as I^0.6, and the DAC gives (54 + code)/106). Block benches (`cdta_ac`, `stability`) feed the CDTA's inputs from the same Norton source; `cdta_ac` loads the x outputs with next-stage CDTAs and `stability` with 5 kOhm to 0.3 V.
+
+The filter benches and the SAR transient take their operating point from a 40 us pseudo-transient from rest (ngspice `optran`), because source stepping can stop on an unstable equilibrium at ss, -40 C, 1.08 V. The loop-break decks of `stability` and the 128 operating points of `codes` (27 C, 1.2 V) use source stepping, and the trim search's decisions at 27 C and 1.2 V try it before the pseudo-transient, taking its point only where ngspice needed no transient fallback. The tester's sums are held at zero until the first window, so that the SAR's input is decided at the operating point.
+
+The CDTA is drawn (`layout/cdta.py`) and checked alone by `signoff/cdta.toml`: DRC, LVS against the schematic and `cdta_bandwidth` on Magic's extraction. In `signoff/scabiquad.toml` every CDTA of the filter and of the benches' next stages is simulated from that extraction, with its equal fingers written once with `m` (`layout/join_fingers.py`); signoff checks that this netlist matches the schematic and holds Magic's capacitance. The other cells are simulated from their schematics.
+
+`make crossings` runs `cdta_ac`, `stability`, `startup` and `trim_pvt` once at ss, -40 C, 1.08 V; ff, 125 C, 1.08 V; ss MOS with best-case passives and ff MOS with worst-case passives (`benches/crossings.toml`). It is not part of CI; its results are in the design notes.
 
 ## Use
 
@@ -74,16 +85,19 @@ Two commands do all the set-up on a fresh machine of the project's kind (the too
 
 The project needs `signoff` (see `signoff help`), which judges the locked rows in `signoff/scabiquad.limits.toml` at the typical, slow and fast corners and across 30 mismatch samples. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failure is listed in `signoff/pending`.
 
-Other tools used as installed on the machine: ngspice 45 with the kit's OSDI models, xschem, Icarus Verilog (also inside ngspice through d_cosim), Python 3 with NumPy and pytest, and the IHP SG13G2 kit under `$PDK_ROOT`.
+Other tools used as installed on the machine: ngspice 45 with the kit's OSDI models, xschem, KLayout with its Python module (the layout), Icarus Verilog (also inside ngspice through d_cosim), Python 3 with NumPy and pytest, and the IHP SG13G2 kit under `$PDK_ROOT`. `signoff` runs the kit's DRC deck, Magic and netgen for its layout checks.
 
 ## Files
 
 | path | contents |
 |---|---|
-| `xschem/` | leaf schematics and symbols (`cdta`, `zload`, `zload_q`, `bias`, `dac`, `bias_tree`), drawn by `scripts/draw_schematics.py` and `scripts/draw_bias_dac.py` |
+| `xschem/` | leaf schematics and symbols (`cdta`, `zload`, `zload_q`, `bias`, `dac`, `bias_tree`), drawn by hand; the Makefile builds their netlists |
+| `layout/cdta.py` | the CDTA's layout, drawn with KLayout's Python module and the kit's PCells; `make layout` builds `build/layout/cdta.gds` |
+| `layout/join_fingers.py` | writes the equal fingers of Magic's CDTA extraction once with `m`; `make layout-joined` builds `build/layout/cdta_joined.spice`, the netlist that the filter benches simulate |
+| `layout/cdta_png.py` | draws `doc/cdta_layout.png` from the built layout (`make layout-png`); the PNG is generated and committed |
 | `spice/scabiquad.spice` | the top level, hand-written |
 | `rtl/sar.sv` | the trim logic |
-| `benches/` | the benches and their measurement code |
-| `signoff/` | the sign-off configuration, the locked limits and the pending list |
-| `tests/` | unit tests of the measurement code and the SAR's Icarus bench |
-| `doc/` | design review and design notes |
+| `benches/` | the benches and their measurement code; `crossings.toml` for `make crossings` |
+| `signoff/` | the sign-off configurations (`scabiquad.toml`, and `cdta.toml` for the drawn CDTA alone), the locked limits and the pending list |
+| `tests/` | unit tests of the measurement code, the SAR's Icarus bench, input cases and the planted faults (`tests/faults/`) |
+| `doc/` | design review, design notes and the layout image |
