@@ -7,7 +7,7 @@ Redesign for corners and mismatch
 ---------------------------------
 
 Voltage budget at 1.08 V
-   The stack that sets the design is z = vref = tail Vds + pair Vgs, with one PMOS device above z (the z source XMZO, and the z loads' output XP2A), and on the input side the booster's Vgs (the input level) under the n-input mirror and its cascode. At ss, 125 C the tails carry about 1.8 times their typical current after the 27 C trim. The table gives the stack of the final schematic at 1.08 V, at the code that the 27 C trim gives at each corner (105 at slow, 26 at fast), from a one-off operating point of the whole filter per point (the ``trim_pvt`` decks with their analyses replaced by a print of the nodes of integrator 1). Margins are Vds - Vdsat as PSP reports them. ``trim_pvt`` prints the smallest margin of every device at the nine supply and temperature points of each corner.
+   The stack that sets the design is z = vref = tail Vds + pair Vgs, with one PMOS device above z (the z source XMZO, and the z loads' output XP2A), and on the input side the booster's Vgs (the input level) under the n-input mirror and its cascode. At ss, 125 C the tails carry about 1.8 times their typical current after the 27 C trim. The table gives the stack of the final schematic at 1.08 V, at the code that the 27 C trim gives at each corner (105 at slow, 26 at fast), from a one-off operating point of the whole filter per point (the ``trim_pvt`` decks with their analyses replaced by a print of the nodes of integrator 1). Margins are Vds - Vdsat as PSP reports them. ``trim_pvt`` prints the smallest margin of every device at the nine supply and temperature points of each corner. The table was taken with the n-input mirror at 60u/1u; the final 42u/0.5u mirror moves only the rows of the n input, and ``trim_pvt``'s smallest margins moved by less than 1 mV with it (39.8 mV at slow, 53.8 mV at fast, extracted CDTA).
 
    .. list-table::
       :header-rows: 1
