@@ -86,8 +86,13 @@ def code_sources(code):
     return lines
 
 
-def next_stage(outputs):
-    """Each output into the p input of a CDTA with its own z load, bias chain and supply, as the next filter stage."""
+def next_stage(outputs, prefix="next"):
+    """Each output into the p input of a CDTA with its own z load, bias chain and supply, as the next filter stage.
+
+    One bias chain serves up to three outputs, whose z loads take ibz1, ibgm4 and ibz3; a bench with more
+    outputs gives each group of three its own prefix."""
+    if not 1 <= len(outputs) <= 3:
+        raise BenchError(f"a next stage serves one to three outputs, not {len(outputs)}")
     lines = [
         "vnext_supply next_vdd 0 {vdd}",
         "xnext_bias next_iref next_idac next_vdd 0 bias",
@@ -110,7 +115,7 @@ def next_stage(outputs):
             f"rnext_{output}_xn next_{output}_xn vbench {LOAD_RESISTANCE}",
         ]
     lines.append("xnext_idle next_ibcg4 next_ibcg4 0 0 sg13_lv_nmos w=3.5u l=4u ng=1")
-    return lines
+    return [line.replace("next_", prefix + "_") for line in lines]
 
 
 def filter_bench(corner, code, tone="dc 0 ac 1", loads="stage", extra=(), code_pins=True):
@@ -161,9 +166,8 @@ def run(corner, name, text, transient_op=True, stepping_first=False):
     """Run one deck in the corner's folder; any ngspice error or missing output fails.
 
     A deck whose operating point fails is run again without TRANSIENT_OP and with OP_OPTIONS, then
-    with each of OP_RETRIES in its place. A deck whose loop break (a huge inductor and capacitor)
-    cannot settle in a pseudo-transient says transient_op=False, and an operating point that needed
-    ngspice's transient fallback fails it. stepping_first tries source stepping before TRANSIENT_OP,
+    with each of OP_RETRIES in its place. A deck that takes source stepping alone says
+    transient_op=False, and an operating point that needed ngspice's transient fallback fails it. stepping_first tries source stepping before TRANSIENT_OP,
     and takes its point only where ngspice needed no transient fallback."""
     failures = OP_FAILED if transient_op else OP_FAILED + ("transient op started",)
     homotopy = text.replace(TRANSIENT_OP + "\n", "", 1)

@@ -51,7 +51,7 @@ def block_bench(corner, cell, node):
     """The four CDTAs and both z loads on the real bias chain, apart from the filter's loops, with one loop opened.
 
     The filter's own loops would add their gain to the local one, so each CDTA input is fed by a
-    bench source and each output loads 5 kOhm, and the integrator nodes get a bench DC path."""
+    bench source and each output drives a next-stage input, and the integrator nodes get a bench DC path."""
     lines = [
         f".include {corner.netlist_path}",
         f".include {os.path.join(corner.directory, f'{cell}_open_{node}.spice')}",
@@ -71,8 +71,10 @@ def block_bench(corner, cell, node):
             lines.append(f"x{index} {pins} cdta")
         for pin in ("p", "n"):
             lines.append(f"r{pin}{index} {pin}{index} vbench {khn.SOURCE_RESISTANCE}")
-        for pin in ("xp", "xn"):
-            lines.append(f"r{pin}{index} {pin}{index} vbench {khn.LOAD_RESISTANCE}")
+    # every x output into a next-stage common-gate input, three to a bias chain
+    outputs = [f"{pin}{index}" for index in range(1, 5) for pin in ("xp", "xn")]
+    for group in range(0, len(outputs), 3):
+        lines += khn.next_stage(outputs[group:group + 3], prefix=f"next{group // 3 + 1}")
     lines += ["xc2 z2 0 cap_cmim w=115.47u l=115.47u", "rz2 z2 vref24 10meg", "xc4 z4 0 cap_cmim w=115.47u l=115.47u", "rz4 z4 vref24 10meg"]
     loads = {"zload": ("z1", "vref1", "ibz1"), "zload_q": ("z3", "vref3", "ibz3")}
     for load, (z, vref, bias) in loads.items():
@@ -102,7 +104,7 @@ def body(corner):
         # hundred MHz the gate capacitance carries the injection straight back and |T| climbs again,
         # so the sweep stops at 300 MHz, about five times the highest crossover
         control = ["ac dec 50 1k 300meg", "set wr_singlescale", f"wrdata {data} v({sense}) v({sense}_gate)"]
-        khn.run(corner, name, khn.deck(f"scabiquad loop {cell} {node}", corner, block_bench(corner, cell, node), control, transient_op=False), transient_op=False)
+        khn.run(corner, name, khn.deck(f"scabiquad loop {cell} {node}", corner, block_bench(corner, cell, node), control))
         frequency, vectors = measure.read_ac(data, ["back", "gate"])
         margins[f"{cell}_{node}"], _ = measure.phase_margin_deg(frequency, -vectors["back"] / vectors["gate"])
     values = {f"phase_margin_{loop}_deg": margin for loop, margin in margins.items()}

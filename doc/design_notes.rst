@@ -56,7 +56,7 @@ Voltage budget at 1.08 V
    ss, 125 C is the tight end: z sits at 0.85 V, so the pair and the PMOS above z share 0.49 V. No cascode fits above z there, so XMZO and the z loads' XP2A are single long devices and the z node's conductance is the PMOS's own. The pair of the z loads (47 mV in the CDTA, 41 mV in the zload) is the smallest margin; see the entry on the margin row.
 
 Crossings
-   ``make crossings`` runs each block's shortest bench once at the crossings of the specification's ranges that the sign-off corners do not reach, on the schematic netlists (``benches/crossings.toml``; the runs below were its benches, two at a time, on the final schematic):
+   ``make crossings`` runs each block's shortest bench once at the crossings of the specification's ranges that the sign-off corners do not reach, on the schematic netlists (``benches/crossings.toml``; the runs below were its benches, two at a time, on the final schematic). The ``stability`` figures at the three other crossings were taken with the x outputs into 5 kOhm, before the bench's next-stage loads; the one at ss, -40 C is with them:
 
    .. list-table::
       :header-rows: 1
@@ -72,7 +72,7 @@ Crossings
         - 61.0 MHz
         - 52.1 MHz
       * - ``stability``, smallest phase margin
-        - no operating point
+        - 70.0 deg
         - 66.6 deg
         - 67.9 deg
         - 69.1 deg
@@ -97,13 +97,13 @@ Crossings
         - 0.984
         - 0.979
 
-   Three cases miss. With ss MOS and best-case resistors the trim stops at code 26, and at 1.08 V and 125 C the DAC's cascodes XMC1 and XMC4 are 7.6 mV out of saturation. With ff MOS and worst-case resistors the trim runs to code 97, and at 125 C the x-output sinks of the damping stage and of integrator X4 (XN2O, XN1O) keep only 1 to 6 mV, while f0 falls to 0.950 MHz at 1.08 V, on the row's limit. In both the constant-gm core's resistor moves the currents against the MOS corner, which the sign-off corners do not combine. The stability bench found no operating point for the z load's loop break at ss, -40 C, 1.08 V on the schematic, where the same deck on the extracted CDTA (``stability`` at slow) converges. None of these is mended; they are listed in ``signoff/pending``. ``trim_pvt`` trims at 27 C and 1.2 V and then runs its own nine supply and temperature points, so its rows see the crossings' process and passives only. Its summer figure reads 0.973 to 0.992 here because these runs use the CDTA's schematic, which lacks the wiring that moves the figure by about 0.02 (see the summer gain entry).
+   Two cases miss. With ss MOS and best-case resistors the trim stops at code 26, and at 1.08 V and 125 C the DAC's cascodes XMC1 and XMC4 are 7.6 mV out of saturation. With ff MOS and worst-case resistors the trim runs to code 97, and at 125 C the x-output sinks of the damping stage and of integrator X4 (XN2O, XN1O) keep only 1 to 6 mV, while f0 falls to 0.950 MHz at 1.08 V, on the row's limit. In both the constant-gm core's resistor moves the currents against the MOS corner, which the sign-off corners do not combine. The stability bench first found no operating point for the z load's loop break at ss, -40 C, 1.08 V; see the entry on the stability bench's loads. The two other misses are not mended; they are listed in ``signoff/pending``. ``trim_pvt`` trims at 27 C and 1.2 V and then runs its own nine supply and temperature points, so its rows see the crossings' process and passives only. Its summer figure reads 0.973 to 0.992 here because these runs use the CDTA's schematic, which lacks the wiring that moves the figure by about 0.02 (see the summer gain entry).
 
 Pair and core unit
    The pair and the bias core's gm device are one unit, a 1.2u/3u finger: the pair is 13 fingers a side and the core's M1 13 fingers at the pair's current per finger, M2 104. A 2 um unit gave 37.8 MHz of Iz/Ip bandwidth at slow where 3 um gave 28 MHz with the first z loads, but its narrower linear range left LP THD at 1.20% at ff, -40 C, 1.32 V (``thd`` at fast, one-off run); at 3 um it is 0.74%. The unit finger at the core's current stays within -0.84 to +0.49% over supply and temperature at every corner (one-off run of the core and DAC).
 
 Source stepping found an unstable equilibrium
-   At ss, -40 C, 1.08 V the operating point found by source stepping had integrator 2's p input 40 mV below its booster's threshold, the booster off and its common gate a closed switch from z to p, and the LP response was that of a latched filter (``trim_pvt`` at slow). A transient started from that point leaves it within 5 us, and a power-up transient settles normally (one-off runs), so the point is an unstable equilibrium. Every filter bench now takes its operating point from a pseudo-transient from rest (ngspice ``optran``, 40 us) and falls back to the homotopies only when that fails; the loop-break decks of ``stability`` and the SAR transient keep source stepping.
+   At ss, -40 C, 1.08 V the operating point found by source stepping had integrator 2's p input 40 mV below its booster's threshold, the booster off and its common gate a closed switch from z to p, and the LP response was that of a latched filter (``trim_pvt`` at slow). A transient started from that point leaves it within 5 us, and a power-up transient settles normally (one-off runs), so the point is an unstable equilibrium. Every filter bench now takes its operating point from a pseudo-transient from rest (ngspice ``optran``, 40 us) and falls back to the homotopies only when that fails; ``codes`` and the trim search's decisions at 27 C and 1.2 V take source stepping first, where it has found the filter's own point at every corner.
 
 z source
    z's DC current is supplied by XMZO on the line vzo, which must equal the p common gate's bias exactly, or the integrators settle with offsets that the x outputs carry as DC into the next stage. A vzo line built from the trimmed reference's NMOS copy and narrow devices was 16% high at ss, -40 C; a copy of the input-stage bias branch into an NMOS mirror was still 8.5% high at ss, -40 C, 1.08 V and 24% high at ff, -40 C, 1.32 V, because the mirror's output sat at vzo (0.55 to 0.87 V) and its diode at 0.3 V, and the drain-induced threshold shift of a 4 um NMOS in weak inversion is that large (one-off operating points). With 24% the LP output carried -4.6 uA of DC and THD was 8.4% at fast. The mirror output now has a cascode whose gate is a second diode stacked on the mirror's diode, so it copies at the diode's Vds (within 0.7% at ff, -40 C, 1.32 V). XMZO is 18 fingers (108u/3u) for a low Vsg, so that the cascode keeps its margin at ss, 125 C.
@@ -194,13 +194,16 @@ Extracted CDTA finger by finger
    Magic writes each of the drawn CDTA's 403 fingers as its own transistor. With the four filter CDTAs and the three next-stage CDTAs of the benches extracted that way, one operating point and AC sweep took 8.4 times as long as on the schematic (two codes of the ``codes`` deck at tt, 48.7 s against 5.8 s, one-off timing), and ``codes``, ``trim_pvt`` and ``q`` ran past their time-outs. The filter configuration now names its own extraction of the CDTA, Magic's netlist with equal fingers written once with ``m`` (``layout/join_fingers.py``, 69 lines for 403 fingers). A finger's source and drain may be either way round, and its junctions go with them. Joining the fingers into multi-finger devices (``ng``) instead was tried first: it kept the DC point but gave a 15-finger PMOS 17% less drain capacitance (26.5 fF against 32.1 fF in a one-off AC run), because the models count the gate-edge junction per device, and it raised the Iz/Ip bandwidth at slow from 45.4 to 48.2 MHz. With ``m`` the same run gives 32.1 fF and ``cdta_ac`` at slow gives 45.365 and 42.817 MHz, equal to the finger-by-finger netlist to the last digit. One operating point and AC sweep now takes 1.6 times the schematic's. The locked ``cdta_bandwidth`` row is still judged on Magic's own netlist (``signoff/cdta.toml``). Across mismatch a line with ``m`` draws one length and width offset (the kit's dl and dw) for all its fingers, as the schematic's multi-finger devices do, where Magic's netlist draws one for each finger; the threshold and mobility offsets scale with the total area in both, so only the dl and dw share of the mismatch figures is pessimistic.
 
 SAR transient at slow
-   The SAR transient on the extracted CDTA at slow stopped at time zero with too many analog and event-driven alternations (``trim`` at slow). Source stepping failed on each alternation, and ngspice's own transient fallback left the integrators latched (z3 at 0.08 V, z4 at 0.05 V) with charge on the tester's rectified sums, so the comparison changed its logic value from one alternation to the next. The SAR transient now takes the 40 us pseudo-transient of the other filter benches, the tester's sums are held at zero by a switch until the first window opens, and the comparison has 1 uV of offset, 1e-5 of the sums at a decision, so that it is low while both sums are zero. The run then trims to code 106 at slow.
+   The SAR transient on the extracted CDTA at slow stopped at time zero with too many analog and event-driven alternations (``trim`` at slow). Source stepping failed on each alternation, and ngspice's own transient fallback left the integrators latched (z3 at 0.08 V, z4 at 0.05 V) with charge on the tester's rectified sums, so the comparison changed its logic value from one alternation to the next. The SAR transient now takes the 40 us pseudo-transient of the other filter benches, the tester's sums are held at zero by a switch until the first window opens, and the comparison has 1 uV of offset, 1e-5 of the sums at a decision, so that it is low while both sums are zero. The run then trims to code 106 at slow (``trim`` at slow, extracted CDTA).
+
+Stability bench loads and operating point
+   ``stability`` loaded the x outputs of its four CDTAs with 5 kOhm to the bench level. With every x output into a next-stage CDTA input instead, source stepping found no operating point for the z load's loop break at slow (ss, -40 C, 1.08 V), as it had not on the schematic at that crossing (``stability`` at slow and at the crossing slow_cold). The loop break is a 0 V series source at a gate, so the deck now takes the filter benches' 40 us pseudo-transient; the margins are 68.9, 70.7 and 66.6 degrees at tt, slow and fast (extracted CDTA) and 70.0 degrees at the crossing (schematic). An own helper gives each group of three outputs its own next-stage bias chain.
 
 Loop breaks in the extracted CDTA
    ``stability`` found the booster that senses each CDTA input by its schematic name, which the extracted netlist does not keep, and the extraction adds shorted dummies with their gates on p and n. The loop is now broken at every device line from the input to the booster's output (gp or gn), which are the booster's fingers in either orientation, and any other gate on the input, apart from shorted dummies, fails the bench.
 
 Noise contributors
-   The redesigned filter integrates 43.1 nA rms at its low-pass output from 1 kHz to 10 MHz at tt after its own trim (code 60), which gives a dynamic range of 38.3 dB for the 5 uA peak input against the 60 dB stretch row (``noise`` at tt, extracted CDTA, 60u/1u n mirror; 39.3 dB at slow and 36.7 dB at fast). ngspice's per-device noise of the same deck ranks the blocks by their share of the output noise power:
+   The redesigned filter integrates 43.1 nA rms at its low-pass output from 1 kHz to 10 MHz at tt after its own trim (code 60), which gives a dynamic range of 38.3 dB for the 5 uA peak input against the 60 dB stretch row (``noise`` at tt, extracted CDTA, with the n mirror at 60u/1u; 39.3 dB at slow and 36.7 dB at fast). With the final 42u/0.5u mirror it is 38.0, 39.1 and 36.3 dB (``noise``, extracted); the ranking was not run again. A one-off copy of that deck with ngspice's per-device noise summary ranks the blocks by their share of the output noise power (the shares add up to the same 43.1 nA):
 
    .. list-table::
       :header-rows: 1

@@ -142,3 +142,16 @@ def test_plain_run_starts_with_the_pseudo_transient(monkeypatch):
     monkeypatch.setattr(khn, "_run_once", lambda corner, name, text: decks.append(text) or "Note: Transient op finished successfully")
     khn.run(None, "sign", deck_with_transient_op())
     assert len(decks) == 1 and khn.TRANSIENT_OP in decks[0]
+
+
+def test_next_stage_prefix_names_a_second_chain():
+    text = "\n".join(khn.next_stage(("xp1", "xn1"), prefix="next2"))
+    assert "xnext2_xp1 xp1_load " in text and "vnext2_supply next2_vdd 0 {vdd}" in text
+    assert "next_" not in text
+
+
+def test_next_stage_refuses_more_than_three_outputs():
+    with pytest.raises(khn.BenchError):
+        khn.next_stage(("a", "b", "c", "d"))
+    with pytest.raises(khn.BenchError):
+        khn.next_stage(())

@@ -27,7 +27,7 @@ Each CDTA has regulated common-gate inputs (a booster NMOS drives each common ga
 
 ## Results
 
-The table holds every locked row of the specification and the project's own rows. Values are from `signoff sim` runs of each bench at each corner (the benches of `signoff run signoff/scabiquad.toml`, 27 C trim and the corner's supply and temperature as each row states). Every filter figure simulates the four CDTAs and the next-stage CDTAs from the extracted layout and the other cells from their schematics; `cdta_bandwidth` is judged on Magic's extraction alone by `signoff/cdta.toml`. No figure comes from a model. A blank cell is a corner at which the row is not judged; figures in brackets are printed there but not judged. Rows not met are listed, with their reasons, in `signoff/pending`.
+The table holds every locked row of the specification and the project's own rows. The values at each corner are from `signoff sim` runs of each bench at that corner on the final design (the benches of `signoff/scabiquad.toml`, with the 27 C trim and the corner's supply and temperature as each row states); the worst value of every judged row was read again in the whole `signoff run` of `.ci/run` on a clean clone and agrees. Every filter figure simulates the four CDTAs and the next-stage CDTAs from the extracted layout and the other cells from their schematics; `cdta_bandwidth` is judged on Magic's extraction alone by `signoff/cdta.toml`. No figure comes from a model. A blank cell is a corner at which the row is not judged; figures in brackets are printed there but not judged. Rows not met are listed, with their reasons, in `signoff/pending`.
 
 | row | limit | tt | slow | fast | met |
 |---|---|---|---|---|---|
@@ -45,7 +45,7 @@ The table holds every locked row of the specification and the project's own rows
 | supply (supply, code 64) | at most 0.9 mA | 0.575 | | | yes |
 | cdta_bandwidth (cdta_ac, 1.08 V, Magic's extraction) | at least 30 MHz | | 42.9 (125 C), 45.6 (-40 C) | | yes |
 | model_agreement (model) | -2 to 2 % | not built | | | no |
-| stability (stability) | at least 60 deg | 68.9 | 70.6 | 66.6 | yes |
+| stability (stability) | at least 60 deg | 68.9 | 70.7 | 66.6 | yes |
 | startup_time (startup) | at most 20 us | 0.45 | 0.32 | 0 (settled within the 1 us ramp) | yes |
 | startup_current (startup) | at least 1 uA | 4.03 | 2.54 | 7.65 | yes |
 | sar_bench | 0 failures | not built | | | no |
@@ -62,9 +62,9 @@ Q is the low-pass gain at f0 over its DC gain, and f0 is the frequency at which 
 
 ## Benches
 
-The input is a Norton source, the tone in parallel with 100 kOhm and 1 pF to a 0.3 V bench supply. Each output drives the p input of a `cdta` as the next filter stage, with its own z load, bias chain and supply, through a 0 V sense source; the noise estimate alone loads the outputs with noiseless 5 kOhm resistors, so that it counts the filter's own noise. Code pins come through 1 kOhm, from the SAR's bridges with 1 ns edges in `trim` and from static levels elsewhere. The tester in `trim` loads the outputs with its own 5 kOhm to 0.3 V, rectifies and averages the high-pass and low-pass currents over each clock period and returns the sign of |HP| - 0.9944 |LP| to the SAR; the threshold 1 - 0.6/(54 + 54) centres the search's last half step at the reset code (f0 follows the DAC current as I^0.6, and the DAC gives (54 + code)/106). Block benches (`cdta_ac`, `stability`) feed the CDTA's inputs from the same Norton source; `cdta_ac` loads the x outputs with next-stage CDTAs and `stability` with 5 kOhm to 0.3 V.
+The input is a Norton source, the tone in parallel with 100 kOhm and 1 pF to a 0.3 V bench supply. Each output drives the p input of a `cdta` as the next filter stage, with its own z load, bias chain and supply, through a 0 V sense source; the noise estimate alone loads the outputs with noiseless 5 kOhm resistors, so that it counts the filter's own noise. Code pins come through 1 kOhm, from the SAR's bridges with 1 ns edges in `trim` and from static levels elsewhere. The tester in `trim` loads the outputs with its own 5 kOhm to 0.3 V, rectifies and averages the high-pass and low-pass currents over each clock period and returns the sign of |HP| - 0.9944 |LP| to the SAR; the threshold 1 - 0.6/(54 + 54) centres the search's last half step at the reset code (f0 follows the DAC current as I^0.6, and the DAC gives (54 + code)/106). Block benches (`cdta_ac`, `stability`) feed the CDTA's inputs from the same Norton source; `cdta_ac` and `stability` load every x output with a next-stage CDTA input.
 
-The filter benches and the SAR transient take their operating point from a 40 us pseudo-transient from rest (ngspice `optran`), because source stepping can stop on an unstable equilibrium at ss, -40 C, 1.08 V. The loop-break decks of `stability` and the 128 operating points of `codes` (27 C, 1.2 V) use source stepping, and the trim search's decisions at 27 C and 1.2 V try it before the pseudo-transient, taking its point only where ngspice needed no transient fallback. The tester's sums are held at zero until the first window, so that the SAR's input is decided at the operating point.
+The filter benches, the loop-break decks of `stability` and the SAR transient take their operating point from a 40 us pseudo-transient from rest (ngspice `optran`), because source stepping can stop on an unstable equilibrium or fail at ss, -40 C, 1.08 V. The 128 operating points of `codes` (27 C, 1.2 V) use source stepping, and the trim search's decisions at 27 C and 1.2 V try it before the pseudo-transient, taking its point only where ngspice needed no transient fallback. The tester's sums are held at zero until the first window, so that the SAR's input is decided at the operating point.
 
 The CDTA is drawn (`layout/cdta.py`) and checked alone by `signoff/cdta.toml`: DRC, LVS against the schematic and `cdta_bandwidth` on Magic's extraction. In `signoff/scabiquad.toml` every CDTA of the filter and of the benches' next stages is simulated from that extraction, with its equal fingers written once with `m` (`layout/join_fingers.py`); signoff checks that this netlist matches the schematic and holds Magic's capacitance. The other cells are simulated from their schematics.
 
