@@ -7,7 +7,7 @@ Redesign for corners and mismatch
 ---------------------------------
 
 Voltage budget at 1.08 V
-   The stack that sets the design is z = vref = tail Vds + pair Vgs, with one PMOS device above z (the z source XMZO, and the z loads' output XP2A), and on the input side the booster's Vgs (the input level) under the n-input mirror and its cascode. At ss, 125 C the tails carry about 1.8 times their typical current after the 27 C trim. The table gives the stack of the final schematic at 1.08 V, at the code that the 27 C trim gives at each corner (105 at slow, 26 at fast), from a one-off operating point of the whole filter per point (the ``trim_pvt`` decks with their analyses replaced by a print of the nodes of integrator 1). Margins are Vds - Vdsat as PSP reports them. ``trim_pvt`` prints the smallest margin of every device at the nine supply and temperature points of each corner. The table was taken with the n-input mirror at 60u/1u; the final 42u/0.5u mirror moves only the rows of the n input, and ``trim_pvt``'s smallest margins moved by less than 1 mV with it (39.8 mV at slow, 53.8 mV at fast, extracted CDTA).
+   The stack that sets the design is z = vref = tail Vds + pair Vgs, with one PMOS device above z (the z source XMZO, and the z loads' output XP2A), and on the input side the booster's Vgs (the input level) under the n-input mirror and its cascode. At ss, 125 C the tails carry about 1.8 times their typical current after the 27 C trim. The table gives the stack of the schematic at 1.08 V, at the code that the 27 C trim gives at each corner (105 at slow, 26 at fast), from a one-off operating point of the whole filter per point (the ``trim_pvt`` decks with their analyses replaced by a print of the nodes of integrator 1). Margins are Vds - Vdsat as PSP reports them. ``trim_pvt`` prints the smallest margin of every device at the nine supply and temperature points of each corner. The table was taken with the n-input mirror at 60u/1u; the final 42u/0.5u mirror moves only the rows of the n input, and ``trim_pvt``'s smallest margins moved by less than 1 mV with it (39.8 mV at slow, 53.8 mV at fast, extracted CDTA).
 
    .. list-table::
       :header-rows: 1
@@ -56,7 +56,7 @@ Voltage budget at 1.08 V
    ss, 125 C is the tight end: z sits at 0.85 V, so the pair and the PMOS above z share 0.49 V. No cascode fits above z there, so XMZO and the z loads' XP2A are single long devices and the z node's conductance is the PMOS's own. The pair of the z loads (47 mV in the CDTA, 41 mV in the zload) is the smallest margin; see the entry on the margin row.
 
 Crossings
-   ``make crossings`` runs each block's shortest bench once at the crossings of the specification's ranges that the sign-off corners do not reach, on the schematic netlists (``benches/crossings.toml``; the runs below were its benches, two at a time, on the final schematic). The ``stability`` figures at the three other crossings were taken with the x outputs into 5 kOhm, before the bench's next-stage loads; the one at ss, -40 C is with them:
+   ``make crossings`` runs each block's shortest bench once at the crossings of the specification's ranges that the sign-off corners do not reach, on the schematic netlists (``benches/crossings.toml``; the runs below were its benches, two at a time, on the final schematic). The ``stability`` figures were run again after its x outputs went into next-stage inputs; the three crossings that had a figure before read the same to 0.01 degree:
 
    .. list-table::
       :header-rows: 1
@@ -185,7 +185,7 @@ f0 across mismatch
    The own row holds f0 within 5% across 30 samples at tt, each after its own trim and over -40 to 125 C. The redesigned schematic with a 60u/1u n mirror gave -2.1 to +3.1%. With the extracted CDTA the summer figure of 1.05 moved every sample up by about 2.6%, to +0.9 to +5.2% (three samples out). With the 42u/0.5u n mirror the centre is back (-0.58% at tt without mismatch), but the spread widened from 1.24% to 2.04% sigma, to -5.18 to +3.27% with one sample out (``q`` at tt, 30 samples, extracted), because the summer figure follows the n mirror's ratio and the smaller, shorter mirror matches worse (21 um2 a side against 60 um2). The row stays open with that figure. A larger mirror at the same pole needs the pole moved by other means (a shorter cascode path or a lower gate capacitance per gm), which is not tried.
 
 Trim DAC offset
-   The step row reads f0 between neighbouring codes. At slow and 27 C the pair runs near weak inversion at code 0 and f0 follows the current with an exponent of about 0.8, so the first step was 1.54% with a fixed part of 52 units (``codes`` at slow). The fixed part is 54 units of 106, which gives 1.49 at most there and moves the untrimmed f0 at fast from 1.272 to about 1.285 MHz. The tester's threshold follows the fixed part: 1 - 0.6/(54 + 54).
+   The step row reads f0 between neighbouring codes. At slow and 27 C the pair runs near weak inversion at code 0 and f0 follows the current with an exponent of about 0.8, so the first step was 1.54% with a fixed part of 52 units (``codes`` at slow). The fixed part is now 54 units of 106, estimated to give at most 1.49% there and to move the untrimmed f0 at fast from 1.272 to about 1.285 MHz. On the final design the largest step is 1.38, 1.43 and 1.29% at tt, slow and fast, and the untrimmed f0 is 0.963, 0.773 and 1.239 MHz (``codes``, extracted CDTA). The tester's threshold follows the fixed part: 1 - 0.6/(54 + 54).
 
 Stability bench above 300 MHz
    The series injection at the booster's gate showed the n-input loop's gain rising above one again past 800 MHz, where the gate capacitance carries the injection straight back to the node (``stability``). The sweep ends at 300 MHz, five times the highest crossover (55 MHz), where every loop gain is below 0.5.
