@@ -9,7 +9,6 @@ BITS = 7
 RESET_CODE = 54
 SIGN_FREQUENCY = 1e6
 SOURCE_RESISTANCE = "100k"
-SOURCE_CAPACITANCE = "1p"
 LOAD_RESISTANCE = "5k"
 BENCH_LEVEL = 0.3
 SWEEP = "ac dec 50 10k 100meg"
@@ -123,28 +122,23 @@ def filter_bench(corner, code, tone="dc 0 ac 1", loads="stage", extra=(), code_p
 
     loads "stage" puts each output into the next stage's common-gate input, "resistor" into a
     noiseless 5 kOhm to the bench level (for the noise estimate of the filter alone), None leaves
-    the outputs to the caller."""
+    the outputs to the caller. code None leaves the parameter code at the reset code for alterparam."""
+    benches = os.path.join(corner.root, "benches")
     lines = [
         f".include {corner.netlist_path}",
-        f".include {corner.root}/spice/scabiquad.spice",
-        "vsupply vdd 0 {vdd}",
-        f"vbench vbench 0 {BENCH_LEVEL}",
+        f".include {benches}/filter.inc",
         f"itone vbench nin {tone}",
-        f"rsource nin vbench {SOURCE_RESISTANCE} noisy=0",
-        f"csource nin vbench {SOURCE_CAPACITANCE}",
-        "vsense_in nin iin 0",
-        "xdut iin lp bp hp code6 code5 code4 code3 code2 code1 code0 vdd 0 scabiquad",
     ]
     if loads == "stage":
-        lines += next_stage(("lp", "bp", "hp"))
+        lines.append(f".include {benches}/next_stage.inc")
     elif loads == "resistor":
-        for output in ("lp", "bp", "hp"):
-            lines.append(f"vsense_{output} {output} {output}_load 0")
-            lines.append(f"rload_{output} {output}_load vbench {LOAD_RESISTANCE} noisy=0")
+        lines.append(f".include {benches}/resistor_loads.inc")
     elif loads is not None:
         raise BenchError(f"unknown load {loads}")
     if code_pins:
-        lines += code_sources(code)
+        if code is not None:
+            code_bits(code)
+        lines += [f".param code={RESET_CODE if code is None else code}", f".include {benches}/code_pins.inc"]
     lines += list(extra)
     return lines
 

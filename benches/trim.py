@@ -32,7 +32,7 @@ def body(corner):
     with open(os.path.join(corner.root, "benches", "test_program.inc")) as handle:
         tester = handle.read()
     tester = tester.replace(".param trim_ratio=1.0", f".param trim_ratio={khn.TRIM_RATIO:g}")
-    extra = [cosim, tester, "vsense_bp bp bp_load 0", f"rload_bp bp_load vbench {khn.LOAD_RESISTANCE} noisy=0"]
+    extra = [cosim, tester, f".include {os.path.join(corner.root, 'benches', 'bp_load.inc')}"]
     bench = khn.filter_bench(corner, None, tone=TONE, loads=None, extra=extra, code_pins=False)
     data = os.path.join(corner.directory, "trim_tran.txt")
     pins = [f"v(code{bit})" for bit in range(khn.BITS)]

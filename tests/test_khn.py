@@ -73,16 +73,6 @@ def test_next_stage_has_its_own_supply_and_every_output():
     assert "vnext_supply next_vdd 0 {vdd}" in lines
 
 
-def test_code_stepping_alters_only_changed_bits():
-    import codes
-
-    lines = codes.stepping("out.txt", [0, 1, 2, 3], 1.2)
-    alters = [line for line in lines if line.startswith("alter")]
-    assert alters[:7] == [f"alter vcode{bit} dc=0" for bit in range(6, -1, -1)]
-    assert alters[7:] == ["alter vcode0 dc=1.2", "alter vcode1 dc=1.2", "alter vcode0 dc=0", "alter vcode0 dc=1.2"]
-    assert sum(1 for line in lines if line.startswith("wrdata")) == 4
-
-
 def test_summer_gain_of_an_ideal_filter():
     frequency = numpy.logspace(4, 8, 201)
     s = 2j * numpy.pi * frequency
@@ -107,15 +97,6 @@ def test_dac_offset_is_the_drawn_fixed_part():
     sheet = open(os.path.join(os.path.dirname(__file__), "..", "xschem", "dac.sch")).read()
     fixed = re.search(r"name=MBF [^}]*\bng=(\d+)", sheet)
     assert fixed and int(fixed.group(1)) == khn.DAC_OFFSET
-
-
-def test_code_stepping_starts_its_file_afresh():
-    import codes
-
-    lines = codes.stepping("out.txt", [5, 6, 7], 1.2)
-    first_write = next(k for k, line in enumerate(lines) if line.startswith("wrdata"))
-    assert lines.index("set appendwrite") == first_write + 2
-    assert lines.count("set appendwrite") == 1
 
 
 def deck_with_transient_op():
@@ -155,3 +136,33 @@ def test_next_stage_refuses_more_than_three_outputs():
         khn.next_stage(("a", "b", "c", "d"))
     with pytest.raises(khn.BenchError):
         khn.next_stage(())
+
+
+def include_lines(name):
+    with open(os.path.join(os.path.dirname(__file__), "..", "benches", name)) as handle:
+        text = handle.read().replace("\n+", "")
+    return [line for line in text.splitlines() if line.strip() and not line.startswith("*")]
+
+
+def test_next_stage_include_is_the_generated_stage():
+    assert include_lines("next_stage.inc") == khn.next_stage(("lp", "bp", "hp"))
+
+
+def test_code_pins_include_is_the_generated_pins():
+    assert include_lines("code_pins.inc") == khn.code_sources(None)[1:]
+
+
+def test_filter_bench_includes_the_shared_parts(tmp_path):
+    corner = khn.Corner(corner_environment(tmp_path, "* ok\n.temp 27\n.param vdd=1.2\n"))
+    lines = khn.filter_bench(corner, 64)
+    benches = os.path.join(corner.root, "benches")
+    assert lines[:3] == [f".include {tmp_path / 'cells.spice'}", f".include {benches}/filter.inc", "itone vbench nin dc 0 ac 1"]
+    assert f".include {benches}/next_stage.inc" in lines
+    assert lines[-2:] == [".param code=64", f".include {benches}/code_pins.inc"]
+    assert f".include {benches}/resistor_loads.inc" in khn.filter_bench(corner, 64, loads="resistor")
+    assert ".param code=54" in khn.filter_bench(corner, None)
+    assert not any("code" in line for line in khn.filter_bench(corner, None, code_pins=False))
+    with pytest.raises(khn.BenchError):
+        khn.filter_bench(corner, 128)
+    with pytest.raises(khn.BenchError):
+        khn.filter_bench(corner, 64, loads="open")

@@ -57,16 +57,3 @@ X208 n n n vss sg13_lv_nmos w=3.5u l=4u
     text = stability.open_copy(netlist, "cdta", "p", "gp")
     assert "X131 vss pgate gp vss" in text and "X132 gp pgate vss vss" in text
     assert "X197 p p p qo" in text and "X208 n n n vss" in text
-
-
-def test_probed_top_splits_the_reference(tmp_path):
-    import startup
-
-    (tmp_path / "spice").mkdir()
-    (tmp_path / "spice" / "scabiquad.spice").write_text(".subckt scabiquad a b\nxbias iref idac vdd vss bias\nxtree iref x bias_tree\n.ends scabiquad\n")
-    text = startup.probed_top(str(tmp_path))
-    assert "xbias iref_core idac vdd vss bias\nvsense_iref iref_core iref 0" in text
-    assert text.startswith(".subckt scabiquad_probed a b") and text.rstrip().endswith(".ends scabiquad_probed")
-    (tmp_path / "spice" / "scabiquad.spice").write_text(".subckt scabiquad a b\n.ends scabiquad\n")
-    with pytest.raises(khn.BenchError):
-        startup.probed_top(str(tmp_path))
