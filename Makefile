@@ -5,16 +5,18 @@ XSCHEM_HOME := $(BUILD)/xschem_home
 
 export PDK ?= ihp-sg13g2
 export PDK_ROOT ?= /opt/pdk
+export FLOW_HOME ?= /opt/orfs/flow
 
-.PHONY: all setup netlists unit signoff test trim crossings clean
+.PHONY: all setup netlists unit signoff test trim crossings plots clean
 
 all: setup netlists sar layout-joined
 
 # tools of the machine image, python packages from the registry
 setup:
-	@for tool in ngspice xschem iverilog vvp klayout signoff; do \
+	@for tool in ngspice xschem iverilog vvp klayout yosys openroad signoff; do \
 	  command -v $$tool >/dev/null || { echo "missing tool: $$tool"; exit 1; }; done
 	@test -d "$(PDK_ROOT)/ihp-sg13g2" || { echo "missing kit: $(PDK_ROOT)/ihp-sg13g2"; exit 1; }
+	@test -f "$(FLOW_HOME)/Makefile" || { echo "missing OpenROAD-flow-scripts: $(FLOW_HOME)"; exit 1; }
 	@python3 -c 'import numpy, pytest' 2>/dev/null || python3 -m pip install -q --disable-pip-version-check numpy pytest
 
 unit: all sar-test
@@ -44,6 +46,20 @@ crossings: all
 	@for bench in $(CROSSING_BENCHES); do for corner in $(CROSSING_CORNERS); do \
 	  grep -E "^$$bench $$corner|^row " $(BUILD)/crossings/$$bench.$$corner.log || tail -n 5 $(BUILD)/crossings/$$bench.$$corner.log; \
 	done; done
+
+# the datasheet's plots, from runs of the benches at each corner; not part of CI
+# signoff sim exits 1 where a row misses at that corner, so doc/plots.py, which fails on missing data, decides
+PLOT_RUNS := $(BUILD)/plots
+
+plots: all
+	@python3 -c 'import matplotlib' 2>/dev/null || python3 -m pip install -q --disable-pip-version-check matplotlib
+	@mkdir -p $(PLOT_RUNS)
+	@for run in trim:tt codes:tt codes:slow codes:fast trim_pvt:tt trim_pvt:slow trim_pvt:fast; do \
+	  bench=$${run%:*}; corner=$${run#*:}; echo "$$bench $$corner"; \
+	  signoff sim signoff/scabiquad.toml $$bench --corner $$corner --out $(PLOT_RUNS)/$${bench}_$$corner \
+	    > $(PLOT_RUNS)/$${bench}_$$corner.log; \
+	done
+	python3 doc/plots.py $(PLOT_RUNS) doc
 
 netlists: $(NETLISTS)
 
@@ -75,6 +91,8 @@ sar-test: $(BUILD)/sar/sar_tb.vvp
 	@vvp -N $< > $(BUILD)/sar/sar_tb.log; status=$$?; cat $(BUILD)/sar/sar_tb.log; exit $$status
 
 include layout/layout.mk
+include model/model.mk
+include flow/flow.mk
 
 clean:
 	rm -rf $(BUILD)

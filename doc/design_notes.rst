@@ -118,7 +118,7 @@ n-input mirror
    The n input reaches p through the PMOS mirror XMQD/XMQO and the cascode XMQC. Its gate capacitance puts a pole into the n path, which the summer figure below reads as excess phase: 1.125 at tt with L = 2 um and 0.983 at L = 1 um (first z loads). The cascode's bulk is tied to its own source (a separate n-well), which lowers its Vgs so that XMQO copies closer to XMQD's Vds. The mirror is now 15 fingers of 2.8u/0.5u (42 um of width), sized by the summer figure below.
 
 Summer gain
-   |HP/LP| over (1 MHz/f0)^2 at the trim point is 1 when the n path, the z load and the x outputs are all ideal. With an excess phase wt in the n path, the measured f0 moves to w0 / sqrt(1 - w0 t / Q) while |HP/LP| stays (f/w0)^2, so the figure reads about 1 + w0 t / Q, and the trim, which finds |HP| = |LP|, sets f0 high by half of it. The own row holds it to 0.99 to 1.01. The attempts:
+   ``|HP/LP|`` over (1 MHz/f0)^2 at the trim point is 1 when the n path, the z load and the x outputs are all ideal. With an excess phase wt in the n path, the measured f0 moves to w0 / sqrt(1 - w0 t / Q) while ``|HP/LP|`` stays (f/w0)^2, so the figure reads about 1 + w0 t / Q, and the trim, which finds ``|HP|`` = ``|LP|``, sets f0 high by half of it. The own row holds it to 0.99 to 1.01. The attempts:
 
    .. list-table::
       :header-rows: 1
@@ -256,6 +256,49 @@ Input stage cut off when cold
 Damping ratio by finger width
    A zload_q scaled to 0.6 of the zload's device widths gave Q from 0.670 to 0.790 over the corners, because narrow fingers shift Vt with process. zload_q's pair and tail are seven of the zload's 13 fingers at the same finger width, and its own mirrors are internal ratios of 1.
 
+Model, SAR bench and flow
+-------------------------
+
+Model agreement (open)
+   ``model`` compares the model's f0 with the transistor filter's at codes 0, 54 and 127 and at the code that the SAR finds on the model, and the row holds the worst within 2%. Three attempts are recorded, each with the model's parameters from the block benches ``model_cdta.sp`` and ``model_cap.sp`` and the z loads, DAC and bias chain at the corner:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Attempt
+        - tt
+        - slow
+        - fast
+      * - gains read at 10 kHz, lags from the phase at 1 MHz, z loads fitted from 0.3 to 10 MHz
+        - +5.2%
+        -
+        -
+      * - z-load fit narrowed to 0.3 to 3 MHz
+        - +4.3%
+        - +4.5%
+        -
+      * - gains and lags also fitted by least squares from 0.3 to 3 MHz (final)
+        - +2.89%
+        - +3.46%
+        - +2.95%
+
+   Each figure is the worst of the four codes from ``model`` at that corner (extracted CDTA). A slow pole and zero pair lowers the transconductance by 1.4% between 10 kHz and 1 MHz, so gains read at 10 kHz overstated it. At the SAR's code the model reads +2.26, +1.75 and +2.29% high. The measured block responses put into the same loop equations without any fit give 0.981 MHz at tt and code 54 against 0.963 MHz on transistors (a one-off calculation from the block benches' data), so about 1.9% comes from an effect that no block bench holds. The coupling through vref is estimated at +0.4% in the wrong direction, and loading the x outputs with n inputs changed nothing; coupling through the shared lines vcp, vlg and vzo is not tested. The row stays open with these figures.
+
+z loads with negative susceptance
+   The z load's conductance lags its own transconductor, so at 1 MHz the load reads as -411 fF rather than a capacitance (``model_cdta.sp`` at tt). Lumped into the summer's z node this gave the node -11 fF, and the model's integration diverged. The loads are now modelled as g/(1 + s tau) + s C.
+
+Input held over a step
+   With the input held constant over each 10 ns step, the summer's wide-band path aliased it, and ``|HP/LP|`` of an ideal biquad in the model read 0.980 instead of 1.001 (``tests/test_model.py``). The step now takes the input as linear between steps.
+
+Model speed in Icarus
+   A fourth-order Runge-Kutta step of 50 ps took 4 minutes for 30 us of model time. The exact step of the linear equations (a matrix exponential on a 10 ns grid) takes about 4 s for a tone run, but it was recomputed at each code change, and the tone source and the tester's samples ran every 1 ns, ten times the model's grid. ``sar_bench`` took 14 minutes on one core. The model now keeps the transition matrix of each code it meets, which brought the bench to 4.8 minutes (``sar_bench`` run alone). Moving the tone source and the tester's samples onto the model's grid, half a step off its updates, left it at 5.1 minutes, because the dense step of 24 states then takes most of the time.
+
+Tone phase in the SAR bench
+   The tester's window of 0.5 us is shorter than the period of any tone below 2 MHz, so its decision depends on the tone's phase in the window, and near 0.6 to 0.7 MHz ``|HP|``/``|LP|`` rose with frequency with a slope of about 1 instead of 2 (``sar_bench``, first version). The bench's tone now restarts at each rising clock edge, so every window sees the same phase, and each new tone gets one period to settle.
+
+Icarus and Verilator
+   Icarus 13 stopped with a segmentation fault where an array element was passed as a task's output argument, so the SAR bench passes plain variables. A Verilator 5.046 build of the model ended with signal 9 after a duplicate-symbol error from the assembler, so the model runs in Icarus only.
+
 First circuit: CDTA
 -------------------
 
@@ -317,7 +360,7 @@ Second analysis after the transient
    Any analysis after the transient in the same ngspice run meets a finished Icarus run, drops the code pins to 0 and once hung. The transient deck ends with ``quit`` and the AC run at the found code is a separate ngspice run.
 
 Input current gain of the first CDTA
-   The first CDTA passed the p input through a PMOS and then an NMOS mirror and had |Iz/Ip| of only 0.61 to 0.74 over the corners (``cdta_ac``). Its PMOS output ran near the edge of saturation under its cascode, the NMOS output's conductance worked against its cascode, and the p sink took a share of the input current. The p common gate now drives z directly, the n mirror has a cascoded diode so that both sides sit at equal Vds, the sinks are 2 um long and the common gates run in weak inversion. The gains are 0.976 to 0.983 and stay within 0.6% of their tt values except at 125 C and 1.08 V (``cdta_ac`` at each corner and one-off runs of the same deck at the other supply and temperature points).
+   The first CDTA passed the p input through a PMOS and then an NMOS mirror and had ``|Iz/Ip|`` of only 0.61 to 0.74 over the corners (``cdta_ac``). Its PMOS output ran near the edge of saturation under its cascode, the NMOS output's conductance worked against its cascode, and the p sink took a share of the input current. The p common gate now drives z directly, the n mirror has a cascoded diode so that both sides sit at equal Vds, the sinks are 2 um long and the common gates run in weak inversion. The gains are 0.976 to 0.983 and stay within 0.6% of their tt values except at 125 C and 1.08 V (``cdta_ac`` at each corner and one-off runs of the same deck at the other supply and temperature points).
 
 Self-cascode bias for the PMOS cascodes
    A self-cascode made vcp for the PMOS cascodes, and its triode drop grew from 0.16 to 0.36 V between -40 and 125 C (one-off operating-point runs), which starved the mirror when cold and the cascode when hot. One dense diode at the cascode's length now makes vcp (0.19 to 0.34 V of mirror Vds, one-off operating-point runs).
@@ -341,7 +384,7 @@ Start-up with stand-in loads
    The first start-up bench loaded the bias core with single diodes. Loaded by the bias tree and four CDTAs with 10 MOhm bench paths on the integrator nodes, the reference took 50 us to settle within 1% (``startup`` at tt), as the integrator nodes charged through those paths. The bench now powers the whole filter, whose own loops set the integrator nodes, with a sense source between the core and the bias tree, and settles in 0.94 us at tt.
 
 Trim threshold and damping ratio
-   With equal HP and LP gains the search would stop where |HP| = |LP|, but the filter's HP path reads about 6% low against its LP path at tt (a one-off AC run at codes 54 to 58), and the first transient trim ended at f0 = 0.966 MHz (``trim``). The tester's threshold ``trim_ratio`` is 0.94, set from the typical simulation so that the search stops within half a step of 1 MHz. The damping ratio gL3/g3 was 3:4 in the plan and gave Q = 0.888 (``q`` at tt); it is 0.64 (three fingers of 0.85 times the CDTA's width against four), which gives 0.708 (``trim`` at tt).
+   With equal HP and LP gains the search would stop where ``|HP|`` = ``|LP|``, but the filter's HP path reads about 6% low against its LP path at tt (a one-off AC run at codes 54 to 58), and the first transient trim ended at f0 = 0.966 MHz (``trim``). The tester's threshold ``trim_ratio`` is 0.94, set from the typical simulation so that the search stops within half a step of 1 MHz. The damping ratio gL3/g3 was 3:4 in the plan and gave Q = 0.888 (``q`` at tt); it is 0.64 (three fingers of 0.85 times the CDTA's width against four), which gives 0.708 (``trim`` at tt).
 
 Operating points
    Newton iteration and gmin stepping fail on the whole filter at every corner and cost about 4 s before source stepping converges (a one-off timed deck at tt), so the filter benches go straight to source stepping (0.65 s). Where that fails (slow, -40 C), the deck is run again with spice3 source stepping in 100 steps and then with the full default sequence. On ``cdta_ac`` at the slow corner and at -40 C the operating point still comes from the transient fallback, which signoff notes. The bias core has a start-up branch, so the fallback settles in the running state (the figures match the neighbouring corners), but that deck does not yet give ngspice a starting point of its own.

@@ -1,0 +1,384 @@
+scabiquad
+=========
+
+1 MHz current-mode biquad on IHP SG13G2 ``sg13_lv`` devices
+
+scabiquad is the channel filter of a low-IF receiver. It is a Kerwin-Huelsman-Newcomb (KHN) biquad of four current differencing transconductance amplifiers (CDTAs) with simultaneous low-pass, band-pass and high-pass current outputs at f0 = 1 MHz and Q = 0.707. Every gain of the loop is a ratio of transconductances biased from one constant-gm core, so a 7-bit bias DAC moves f0 and leaves Q and the passband gains alone. The DAC code is found once in production by the successive-approximation register ``sar``, which compares the high-pass and low-pass amplitudes of a 1 MHz test tone. The filter runs from 1.08 to 1.32 V and -40 to 125 C and draws 0.575 mA at the typical corner.
+
+Design
+------
+
+Filter loop
+   The summer X1 takes the input current on its p terminal and the two feedback currents on its n terminal, and its z node is loaded by ``zload``, whose conductance gL1 equals the CDTA's transconductance g1. X1 drives the high-pass output and the first integrator X2, whose z node carries C1. X2 drives the second integrator X4 (C2 on z) and the damping stage X3, whose z node is loaded by ``zload_q`` (gL3). X3 and X4 return their x+ currents to the summer's n input and give the band-pass and low-pass outputs on their x- terminals. Each CDTA gives Iz = Ip - In and Ix = ±g Vz, so with k = g1/gL1 the loop has
+
+   .. math::
+
+      \omega_0^2 = \frac{k\,g_2 g_4}{C_1 C_2}, \qquad
+      Q = \frac{g_{L3}}{g_3}\sqrt{\frac{g_4 C_1}{k\,g_2 C_2}}, \qquad
+      \frac{I_{hp}}{I_{in}} = -\frac{k\,s^2}{s^2 + s\,\omega_0/Q + \omega_0^2}
+
+   and the band-pass and low-pass outputs are the high-pass current integrated once and twice. With equal transconductances and C1 = C2 = 20 pF (cap_cmim, 115.47 um square), f0 = g/(2 pi C) and g is 125 uS at 1 MHz. The ratio gL3/g3 is 7/13 by finger count, which gives Q = 0.54 in the ideal loop. The trimmed filter reads 0.70 at tt, because each z load's conductance lags its own transconductor (at 1 MHz the load reads as a negative capacitance of about 400 fF) and the CDTA's poles add phase in every path. The model, which carries these lags from the block benches, gives 0.69 at tt.
+
+   f0 is the frequency at which the low-pass output lags the current entering ``iin`` by 90 degrees more than at DC, and Q is the low-pass gain at f0 over its DC gain. Both are read against the pin current.
+
+CDTA
+   Each CDTA has regulated common-gate p and n inputs: a booster NMOS drives each common gate and holds its input at the booster's Vgs (0.30 to 0.36 V). The p common gate's drain feeds z directly, and the n input reaches z through a PMOS mirror (15 fingers of 2.8u/0.5u) with a cascode whose body is tied to its source, so Iz = Ip - In. A long PMOS source on the line vzo supplies z's DC current. The transconductor is a pair of 13 fingers a side of the bias core's gm unit (1.2u/3u) over a 1:4 tail, with cascoded PMOS and NMOS output mirrors for x+ and x-. One CDTA is drawn (see Layout).
+
+z loads
+   ``zload`` and ``zload_q`` are copies of the CDTA's x- output path fed back to z, so their conductance follows the x outputs over process and temperature. ``zload_q`` has seven of the pair's and tail's 13 fingers at the same finger width.
+
+Bias core, trim DAC and bias tree
+   A beta-multiplier constant-gm core sets every transconductance: M1 is 13 gm units at the pair's current per finger and M2 is 104 (K = 8), and its resistor is rppd (1u/36u) in series with rhigh (1u/22u), whose negative temperature coefficient offsets the fall of gm Rb with temperature. A cascode on M2 holds the core within 0.42% over supply, and a start-up branch drives the core out of its zero-current state and turns off once the core runs. The core sources ``iref`` for the input stages and ``idac`` for the DAC.
+
+   The DAC is a binary-weighted NMOS mirror of 0.3u/36u units under 0.3u/12u cascodes. A fixed part of 54 units and the seven switched bits give
+
+   .. math::
+
+      \frac{I_{trim}}{I_{dac}} = \frac{54 + \mathrm{code}}{106}
+
+   which is 0.51 at code 0, 1.02 at the reset code 54 and 1.71 at code 127. ``bias_tree`` fans the trimmed current out to the six tails and the untrimmed and trimmed halves to the input stages, and makes the three vref lines (summer, damping stage, integrators), vcp for the PMOS cascodes and vzo for the z sources from replicas.
+
+Trim
+   The trim runs once, at 27 C and 1.2 V. The tester drives a 5 uA peak tone at 1 MHz into ``iin``, rectifies and averages the high-pass and low-pass output currents over one tone period after each code change and returns hp_gt_lp = 1 when ``|HP|`` exceeds 0.9944 ``|LP|``, which means that f0 lies below 1 MHz. The threshold, 1 - 0.6/(54 + 54), centres the search's last half step on 1 MHz, because f0 follows the DAC current as about I^0.6.
+
+   ``sar`` starts from code 64 on ``start``. On each rising edge of ``clk`` it keeps the trial bit while hp_gt_lp is 1, clears it otherwise and sets the next, and after the seventh decision it raises ``done`` and holds the code. Reset gives the untrimmed code 54 with ``done`` low.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Trim timing
+        - Value
+      * - clock period
+        - 2.5 us
+      * - clock high (settling after a code change)
+        - 2.0 us
+      * - clock low (averaging window, one tone period)
+        - 0.5 us
+      * - decisions
+        - 7
+      * - from the clock edge that takes ``start`` to ``done``
+        - 17.5 us (8 periods)
+
+Model
+   ``khn_model`` (SystemVerilog, real numbers) is the filter's behavioural view. Each CDTA is its p and n current gains with their lags, a z node with its own conductance and capacitance, and its x+ and x- transconductances with their lags. The z loads are g/(1 + s tau) + s C, and C1 and C2 are the placed cap_cmim. The DAC law is (N + code)/D, and every block figure is interpolated over the tail current from block benches at codes 0, 27, 54, 90 and 127. The block benches (``model_cdta.sp``, ``model_cap.sp``, the z loads, the DAC and the bias chain) run at the same corner, supply and temperature as the transistor run that the model is compared with, and no parameter is fitted to the whole filter. The model steps exactly on a fixed 10 ns grid (the matrix exponential of the loop equations, with the input linear between steps), and its test gives the analytic f0 and Q of an ideal biquad within 0.1% and 0.3%. The parameters are read at time zero from the file named by ``+khn_params``.
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Function
+   * - ``iin``
+     - in
+     - signal current into a regulated common-gate input at 0.30 to 0.36 V
+   * - ``lp``, ``bp``, ``hp``
+     - out
+     - inverted low-pass, band-pass and high-pass currents at unity passband gain, each into a common-gate input at 0.30 to 0.36 V
+   * - ``code6`` to ``code0``
+     - in
+     - trim code, CMOS levels, from ``sar``
+   * - ``vdd``, ``vss``
+     - supply
+     - 1.08 to 1.32 V
+
+.. list-table::
+   :header-rows: 1
+
+   * - ``sar`` port
+     - Direction
+     - Function
+   * - ``clk``
+     - in
+     - trim clock, 2.5 us period from the tester
+   * - ``rst_n``
+     - in
+     - asynchronous reset, active low; gives code 54 and ``done`` low
+   * - ``start``
+     - in
+     - sampled on ``clk``; starts a search from code 64
+   * - ``hp_gt_lp``
+     - in
+     - the tester's decision, 1 when f0 lies below 1 MHz
+   * - ``code[6:0]``
+     - out
+     - trim code to the filter's code pins
+   * - ``done``
+     - out
+     - high after the seventh decision until the next ``start`` or reset
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Condition
+     - Min
+     - Typical
+     - Max
+   * - supply
+     - 1.08 V
+     - 1.2 V
+     - 1.32 V
+   * - temperature
+     - -40 C
+     - 27 C
+     - 125 C
+   * - input signal
+     -
+     -
+     - 5 uA peak
+   * - source impedance at ``iin``
+     - 100 kOhm and 1 pF
+     -
+     -
+   * - trim
+     - once, at 27 C and 1.2 V
+     -
+     -
+
+The corners are tt (27 C, 1.2 V), slow (ss MOS, worst-case resistor, capacitor and HBT, -40 C, 1.08 V) and fast (ff MOS, best-case passives, 125 C, 1.32 V).
+
+Test conditions
+---------------
+
+The input is a Norton source, the tone in parallel with 100 kOhm and 1 pF to a 0.3 V bench supply. Each output drives the p input of a ``cdta`` as the next filter stage, with its own z load, bias chain and supply, through a 0 V sense source. The noise estimate alone loads the outputs with noiseless 5 kOhm resistors, so that it counts the filter's own noise. Code pins come through 1 kOhm, from the SAR's bridges with 1 ns edges in ``trim`` and from static levels elsewhere. In ``trim`` the tester loads the outputs with its own 5 kOhm to 0.3 V and returns its decision to the SAR, which runs in Icarus through d_cosim. Block benches (``cdta_ac``, ``stability``) feed the CDTA's inputs from the same Norton source and load every x output with a next-stage CDTA input.
+
+The filter benches, the loop-break decks of ``stability`` and the SAR transient take their operating point from a 40 us pseudo-transient from rest (ngspice ``optran``), because source stepping can stop on an unstable equilibrium at ss, -40 C, 1.08 V. The 128 operating points of ``codes`` (27 C) use source stepping. The trimmed rows (``q``, ``thd``, ``trim_pvt``, ``noise``) first trim at 27 C and 1.2 V, then measure at the corner's supply and at -40 C, the corner's own temperature and 125 C, or over the nine supply and temperature points of ``trim_pvt``. ``trim`` runs the SAR in a transient at the corner's own supply and temperature.
+
+Characteristics
+---------------
+
+Each figure names the bench that made it, and every bench runs at the corner's own supply and temperature unless the row says otherwise. The filter benches simulate the four CDTAs and the benches' next-stage CDTAs from the extracted layout (Magic's extraction of ``layout/cdta.py``) and the other cells from their schematics; this view is called extracted below. Model figures come from ``khn_model`` with its parameters from block benches at the corner. The schematic view of the whole filter is no longer run at the sign-off corners, because the sign-off simulates the drawn CDTA; schematic figures at the crossings of the ranges are in the design notes. A range gives the smallest and largest value of the bench's points or samples. Rows marked open are listed in the project's pending list with their reasons.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row (bench)
+     - Limit
+     - View
+     - tt
+     - slow
+     - fast
+   * - f0 after the SAR trim (``trim``)
+     - -5 to 5 %
+     - extracted
+     - 0.49 (code 61)
+     - 1.39
+     - -0.43
+   * - f0 over supply and temperature after the 27 C trim, min to max (``trim_pvt``)
+     - 0.95 to 1.05 MHz
+     - extracted
+     - 0.990 to 1.004
+     - 0.970 to 1.013
+     - 0.981 to 1.004
+   * -
+     -
+     - model (``make records``)
+     - 1.014 to 1.026
+     - 0.995 to 1.033
+     - 1.004 to 1.030
+   * - f0 at code 0 (``codes``, 27 C)
+     - at most 0.70 MHz, tt
+     - extracted
+     - 0.591
+     - (0.468)
+     - (0.769)
+   * -
+     -
+     - model (``make records``)
+     - 0.608
+     - (0.486)
+     - (0.787)
+   * - f0 at code 127 (``codes``, 27 C)
+     - at least 1.30 MHz, tt
+     - extracted
+     - 1.355
+     - (1.091)
+     - (1.735)
+   * -
+     -
+     - model (``make records``)
+     - 1.391
+     - (1.124)
+     - (1.778)
+   * - largest step (``codes``, 27 C)
+     - at most 1.5 %
+     - extracted
+     - 1.38
+     - 1.43
+     - 1.29
+   * -
+     -
+     - model (``make records``)
+     - 1.22
+     - 1.24
+     - 1.21
+   * - untrimmed f0, code 54 (``codes``, 27 C)
+     - 0.70 to 1.30 MHz
+     - extracted
+     - 0.963
+     - 0.773
+     - 1.239
+   * -
+     -
+     - model (``make records``)
+     - 0.987
+     - 0.794
+     - 1.267
+   * - Q after the trim, worst of -40 C, 27 C and 125 C (``q``)
+     - 0.6363 to 0.7777
+     - extracted
+     - 0.700
+     - 0.675
+     - 0.740
+   * - Q across 30 mismatch samples (``q``)
+     - 0.6363 to 0.7777
+     - extracted
+     - 0.649 to 0.762
+     -
+     -
+   * - low-pass THD, 100 kHz, 5 uA peak (``thd``)
+     - at most 1 %
+     - extracted
+     - 0.58
+     - 0.72
+     - 0.81
+   * - supply current at code 64 (``supply``)
+     - at most 0.9 mA, tt
+     - extracted
+     - 0.575
+     - (0.358)
+     - (1.089)
+   * - CDTA Iz/Ip bandwidth at 1.08 V (``cdta_ac``, ``signoff/cdta.toml``)
+     - at least 30 MHz, slow
+     - extracted CDTA alone
+     -
+     - 42.9 (125 C), 45.6 (-40 C)
+     -
+   * - model f0 against transistor f0, worst of codes 0, 54, 127 and the SAR's code (``model``)
+     - -2 to 2 %
+     - model and extracted
+     - +2.89 (open)
+     - +3.46 (open)
+     - +2.95 (open)
+   * - smallest phase margin of the local loops (``stability``)
+     - at least 60 deg
+     - extracted
+     - 68.9
+     - 70.7
+     - 66.6
+   * - start-up settling (``startup``, ramps of 1 us and 1 ms)
+     - at most 20 us
+     - extracted
+     - 0.45
+     - 0.32
+     - 0 (within the 1 us ramp)
+   * - start-up reference current (``startup``)
+     - at least 1 uA
+     - extracted
+     - 4.03
+     - 2.54
+     - 7.65
+   * - SAR bench around the model, failed checks (``sar_bench``)
+     - 0
+     - RTL and model
+     - 0 (137 searches, 2495 checks)
+     -
+     -
+   * - SAR outputs unknown after reset (``sar_reset``)
+     - 0
+     - RTL
+     - 0
+     -
+     -
+   * - detailed-route violations of ``sar`` (``flow``)
+     - 0
+     - routed
+     - 0
+     -
+     -
+   * - setup and hold slack of ``sar``, 5 % derate, 50 ns clock (``flow``)
+     - at least 0 ns
+     - routed, extracted parasitics
+     -
+     - setup 39.02, hold 0.377
+     - setup 39.53, hold 0.098
+   * - Iz/Ip sign (``cdta_ac``, own row)
+     - positive
+     - extracted
+     - +1
+     - +1
+     - +1
+   * - smallest Vds - Vdsat after the trim (``trim_pvt``, own row)
+     - at least 50 mV
+     - extracted
+     - 63.1
+     - 39.8 (open)
+     - 53.8
+   * - summer gain after the trim (``trim_pvt``, own row)
+     - 0.99 to 1.01
+     - extracted
+     - 0.999
+     - 1.007
+     - 0.989 (open)
+   * - low-pass stop band from 10 to 100 MHz (``q``, own row)
+     - at most -36 dB
+     - extracted
+     - -40.6
+     - -40.0
+     - -41.0
+   * - f0 across 30 mismatch samples after their own trim (``q``, own row)
+     - -5 to 5 %
+     - extracted
+     - -5.18 to +3.27 (open, one sample out)
+     -
+     -
+   * - dynamic range at 5 uA peak, from ``.noise`` (``noise``, stretch)
+     - at least 60 dB
+     - extracted
+     - 38.0
+     - 39.1
+     - 36.3
+
+Figures in brackets are printed at a corner at which the row is not judged. The slack corners of ``flow`` are the kit's slow and fast Liberty of the standard cells, each timed alone on the routed ``sar``. The noise figure is an estimate from ``.noise`` of the filter alone, whose source and load resistors are noiseless; ngspice has no periodic noise analysis.
+
+The model's records over all 128 codes and over the supply and temperature grid at each corner, too long for the sign-off, are in the records from the model (``make records``). Every model figure there reads high by about the amount that ``model`` prints.
+
+Curves
+------
+
+.. figure:: response.png
+
+   Low-pass, band-pass and high-pass outputs at the code that the SAR finds at tt (``signoff sim signoff/scabiquad.toml trim --corner tt``, its AC run at the found code, extracted view).
+
+.. figure:: f0_code.png
+
+   f0 against code at 27 C and each corner's supply (``codes`` at tt, slow and fast, extracted view). The band marks 0.95 to 1.05 MHz.
+
+.. figure:: temperature.png
+
+   f0 and Q after the trim at 27 C and 1.2 V, at the three supplies and temperatures of ``trim_pvt`` at each corner (extracted view). The bands mark the limits.
+
+.. figure:: trim_sequence.png
+
+   The trim in the transient at tt (``trim``): the code on the filter's pins and ``done``, with the SAR in Icarus through d_cosim and the tester's comparison in ngspice (extracted view).
+
+``make plots`` runs these benches and draws the four plots with ``doc/plots.py``.
+
+Layout
+------
+
+.. figure:: cdta_layout.png
+
+   The drawn CDTA (``layout/cdta.py``, ``make layout-png``). The pair is common-centroid, the mirrors are interdigitated with dummies, and each block has its guard ring.
+
+``signoff/cdta.toml`` checks the drawn CDTA: zero DRC errors with the kit's deck, an LVS match against the schematic with netgen, and the bandwidth row above on Magic's extraction. The other cells are simulated from their schematics with estimated wire loads.
+
+Trim logic flow
+---------------
+
+``sar`` goes through the kit's stock OpenROAD flow (``make flow``, platform ihp-sg13g2, read with Yosys's ``read_slang``) with the slow and fast Liberty, a 50 ns clock (fifty times faster than the trim's clock) and a 5 % derate, and ``flow`` times the routed design with its extracted parasitics at each corner alone.

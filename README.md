@@ -16,18 +16,9 @@ scabiquad is the 1 MHz channel filter of a low-IF receiver on IHP SG13G2 `sg13_l
 
 Each CDTA has regulated common-gate inputs (a booster NMOS drives each common gate, so the input sits at the booster's Vgs), a PMOS mirror that carries the n input into the p node, and a PMOS source on vzo that supplies z's DC current, so Iz = Ip - In. Its transconductor is a 13-finger pair of the bias core's gm unit (1.2u/3u) over a 1:4 tail, with cascoded PMOS and NMOS output mirrors for xp and xn. The z loads are copies of the CDTA's xn output path fed back to z, so g1/gL1 = 1 and g3/gL3 = 13/7 are ratios of matched fingers.
 
-## Pins
-
-| pin | direction | function |
-|---|---|---|
-| `iin` | in | signal current into a regulated common-gate input at 0.30 to 0.36 V |
-| `lp`, `bp`, `hp` | out | inverted low-pass, band-pass and high-pass currents, unity passband gain, into a common-gate input at 0.30 to 0.36 V |
-| `code6` .. `code0` | in | trim code, CMOS levels (reset code 54) |
-| `vdd`, `vss` | supply | 1.08 to 1.32 V |
-
 ## Results
 
-The table holds every locked row of the specification and the project's own rows. The values at each corner are from `signoff sim` runs of each bench at that corner on the final design (the benches of `signoff/scabiquad.toml`, with the 27 C trim and the corner's supply and temperature as each row states); the worst value of every judged row was read again in the whole `signoff run` of `.ci/run` on a clean clone and agrees. Every filter figure simulates the four CDTAs and the next-stage CDTAs from the extracted layout and the other cells from their schematics; `cdta_bandwidth` is judged on Magic's extraction alone by `signoff/cdta.toml`. No figure comes from a model. A blank cell is a corner at which the row is not judged; figures in brackets are printed there but not judged. Rows not met are listed, with their reasons, in `signoff/pending`.
+The table holds every locked row of the specification and the project's own rows. The values at each corner are from `signoff sim` runs of each bench at that corner on the final design (the benches of `signoff/scabiquad.toml`, with the 27 C trim and the corner's supply and temperature as each row states). Every filter figure simulates the four CDTAs and the next-stage CDTAs from the extracted layout and the other cells from their schematics; `cdta_bandwidth` is judged on Magic's extraction alone by `signoff/cdta.toml`. `model_agreement` compares the real-number model with that transistor view, `sar_bench` runs the SAR around the model, and the flow rows come from the routed SAR. A blank cell is a corner at which the row is not judged; figures in brackets are printed there but not judged. Rows not met are listed, with their reasons, in `signoff/pending`. The datasheet (`doc/datasheet.rst`) describes the design and gives every row with its view and run.
 
 | row | limit | tt | slow | fast | met |
 |---|---|---|---|---|---|
@@ -44,13 +35,15 @@ The table holds every locked row of the specification and the project's own rows
 | thd (thd, 100 kHz, 5 uA peak) | at most 1 % | 0.58 | 0.72 | 0.81 | yes |
 | supply (supply, code 64) | at most 0.9 mA | 0.575 | | | yes |
 | cdta_bandwidth (cdta_ac, 1.08 V, Magic's extraction) | at least 30 MHz | | 42.9 (125 C), 45.6 (-40 C) | | yes |
-| model_agreement (model) | -2 to 2 % | not built | | | no |
+| model_agreement (model, worst of codes 0, 54, 127 and the SAR's code) | -2 to 2 % | 2.89 | 3.46 | 2.95 | no |
 | stability (stability) | at least 60 deg | 68.9 | 70.7 | 66.6 | yes |
 | startup_time (startup) | at most 20 us | 0.45 | 0.32 | 0 (settled within the 1 us ramp) | yes |
 | startup_current (startup) | at least 1 uA | 4.03 | 2.54 | 7.65 | yes |
-| sar_bench | 0 failures | not built | | | no |
+| sar_bench (137 searches around the model) | 0 failures | 0 | | | yes |
 | sar_reset | 0 unknown outputs | 0 | | | yes |
-| route_violations, setup and hold slack | 0, at least 0 ns | not built | | | no |
+| route_violations (flow) | 0 | 0 | | | yes |
+| setup_slack_slow, hold_slack_slow (flow, 5 % derate) | at least 0 ns | 39.02, 0.377 | | | yes |
+| setup_slack_fast, hold_slack_fast (flow, 5 % derate) | at least 0 ns | 39.53, 0.098 | | | yes |
 | cdta_sign (cdta_ac, own row) | Iz/Ip positive | +1 | +1 | +1 | yes |
 | vds_margin (trim_pvt, own row) | at least 50 mV | 63.1 | 39.8 | 53.8 | no |
 | summer_gain (trim_pvt, own row) | 0.99 to 1.01 | 0.999 | 1.007 | 0.989 | no |
@@ -58,17 +51,11 @@ The table holds every locked row of the specification and the project's own rows
 | f0_mismatch (q, 30 samples, own row) | -5 to 5 % | -5.18 to +3.27 | | | no |
 | dynamic_range (noise, stretch) | at least 60 dB | 38.0 | 39.1 | 36.3 | stretch, not met |
 
-Q is the low-pass gain at f0 over its DC gain, and f0 is the frequency at which the low-pass output lags the current entering `iin` by 90 degrees more than at DC. Both are read against the pin current, not the bench source. The trimmed rows (`q`, `thd`, `trim_pvt`, `noise`) first trim at 27 C and 1.2 V, then measure at the corner's supply and at -40, the corner's own and 125 C. `trim` runs the SAR in a transient at the corner's own supply and temperature.
-
 ## Benches
 
-The input is a Norton source, the tone in parallel with 100 kOhm and 1 pF to a 0.3 V bench supply. Each output drives the p input of a `cdta` as the next filter stage, with its own z load, bias chain and supply, through a 0 V sense source; the noise estimate alone loads the outputs with noiseless 5 kOhm resistors, so that it counts the filter's own noise. Code pins come through 1 kOhm, from the SAR's bridges with 1 ns edges in `trim` and from static levels elsewhere. The tester in `trim` loads the outputs with its own 5 kOhm to 0.3 V, rectifies and averages the high-pass and low-pass currents over each clock period and returns the sign of |HP| - 0.9944 |LP| to the SAR; the threshold 1 - 0.6/(54 + 54) centres the search's last half step at the reset code (f0 follows the DAC current as I^0.6, and the DAC gives (54 + code)/106). Block benches (`cdta_ac`, `stability`) feed the CDTA's inputs from the same Norton source; `cdta_ac` and `stability` load every x output with a next-stage CDTA input.
+The benches are plain ngspice decks (`benches/*.sp`: `codes`, `supply`, `startup`, `cdta_ac`) where no search is needed. The benches that trim first (`trim`, `trim_pvt`, `q`, `thd`, `noise`) and the model (`model`) are command benches whose Python runs the search and reads the results; they write decks from the same include files as the plain decks (`filter.inc`, `next_stage.inc`, `code_pins.inc`, `test_program.inc`). `stability` is a command bench too, because each local loop closes inside a cell and is broken in a copy of the cell's netlist. `sar_bench` and `sar_reset` run in Icarus and `flow` reads the routed SAR. The test conditions are in the datasheet.
 
-The filter benches, the loop-break decks of `stability` and the SAR transient take their operating point from a 40 us pseudo-transient from rest (ngspice `optran`), because source stepping can stop on an unstable equilibrium or fail at ss, -40 C, 1.08 V. The 128 operating points of `codes` (27 C, 1.2 V) use source stepping, and the trim search's decisions at 27 C and 1.2 V try it before the pseudo-transient, taking its point only where ngspice needed no transient fallback. The tester's sums are held at zero until the first window, so that the SAR's input is decided at the operating point.
-
-The CDTA is drawn (`layout/cdta.py`) and checked alone by `signoff/cdta.toml`: DRC, LVS against the schematic and `cdta_bandwidth` on Magic's extraction. In `signoff/scabiquad.toml` every CDTA of the filter and of the benches' next stages is simulated from that extraction, with its equal fingers written once with `m` (`layout/join_fingers.py`); signoff checks that this netlist matches the schematic and holds Magic's capacitance. The other cells are simulated from their schematics.
-
-`make crossings` runs `cdta_ac`, `stability`, `startup` and `trim_pvt` once at ss, -40 C, 1.08 V; ff, 125 C, 1.08 V; ss MOS with best-case passives and ff MOS with worst-case passives (`benches/crossings.toml`). It is not part of CI; its results are in the design notes.
+`make crossings` runs `cdta_ac`, `stability`, `startup` and `trim_pvt` once at ss, -40 C, 1.08 V; ff, 125 C, 1.08 V; ss MOS with best-case passives and ff MOS with worst-case passives (`benches/crossings.toml`). `make records` runs the model over all codes and the supply and temperature grid at each corner and writes `doc/records.rst`, and `make plots` runs the benches behind the datasheet's plots and draws them. None of the three is part of CI; their results are in the design notes, the records and the datasheet.
 
 ## Use
 
@@ -77,7 +64,7 @@ Two commands do all the set-up on a fresh machine of the project's kind (the too
 | command | what it does |
 |---|---|
 | `make trim` | builds the netlists and the SAR, then trims the whole filter at the typical corner with the SAR in the transient and prints the code found, f0 and Q |
-| `make test` | builds everything from source, runs the unit tests of the measurement code and the SAR's Icarus bench, then `signoff run` on each configuration in `signoff/` |
+| `make test` | builds everything from source (netlists, layout and extraction, the SAR, the model and the SAR's OpenROAD flow), runs the unit tests of the measurement code, the model and the SAR's Icarus bench, then `signoff run` on each configuration in `signoff/` |
 
 `.ci/run` runs `make test` and prints `signoff/pending`.
 
@@ -85,7 +72,7 @@ Two commands do all the set-up on a fresh machine of the project's kind (the too
 
 The project needs `signoff` (see `signoff help`), which judges the locked rows in `signoff/scabiquad.limits.toml` at the typical, slow and fast corners and across 30 mismatch samples. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failure is listed in `signoff/pending`.
 
-Other tools used as installed on the machine: ngspice 45 with the kit's OSDI models, xschem, KLayout with its Python module (the layout), Icarus Verilog (also inside ngspice through d_cosim), Python 3 with NumPy and pytest, and the IHP SG13G2 kit under `$PDK_ROOT`. `signoff` runs the kit's DRC deck, Magic and netgen for its layout checks.
+Other tools used as installed on the machine: ngspice 45 with the kit's OSDI models, xschem, KLayout with its Python module (the layout), Icarus Verilog (the model, the SAR's benches, and inside ngspice through d_cosim), Yosys with its built-in `read_slang` and OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME` (the SAR's flow), Python 3 with NumPy and pytest (matplotlib for `make plots` only), and the IHP SG13G2 kit under `$PDK_ROOT`. `signoff` runs the kit's DRC deck, Magic and netgen for its layout checks.
 
 ## Files
 
@@ -97,7 +84,9 @@ Other tools used as installed on the machine: ngspice 45 with the kit's OSDI mod
 | `layout/cdta_png.py` | draws `doc/cdta_layout.png` from the built layout (`make layout-png`); the PNG is generated and committed |
 | `spice/scabiquad.spice` | the top level, hand-written |
 | `rtl/sar.sv` | the trim logic |
-| `benches/` | the benches and their measurement code; `crossings.toml` for `make crossings` |
+| `model/` | the real-number model `khn_model`, the tester's comparison `khn_tester`, the model's bench and its typical parameters (generated by `make model-params`); `model.mk` holds `make model`, `make model-params` and `make records` |
+| `flow/` | the SAR's OpenROAD flow: its configuration, constraints and hooks; `make flow` builds it under `build/flow` |
+| `benches/` | the decks, the command benches and their measurement code, the shared include files; `crossings.toml` for `make crossings` |
 | `signoff/` | the sign-off configurations (`scabiquad.toml`, and `cdta.toml` for the drawn CDTA alone), the locked limits and the pending list |
-| `tests/` | unit tests of the measurement code, the SAR's Icarus bench, input cases and the planted faults (`tests/faults/`) |
-| `doc/` | design review, design notes and the layout image |
+| `tests/` | unit tests of the measurement code and the model, the SAR's Icarus benches (`tests/sar/`), input cases and the planted faults (`tests/faults/`) |
+| `doc/` | the datasheet, design review, design notes, the records from the model (generated by `make records`), and the plots (generated by `doc/plots.py` through `make plots`, and the layout image by `make layout-png`) |
