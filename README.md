@@ -18,14 +18,14 @@ Each CDTA has regulated common-gate inputs (a booster NMOS drives each common ga
 
 ## Results
 
-The table holds every locked row of the specification and the project's own rows. The values at each corner are from `signoff sim` runs of each bench at that corner on the final design (the benches of `signoff/scabiquad.toml`, with the 27 C trim and the corner's supply and temperature as each row states). Every filter figure simulates the four CDTAs and the next-stage CDTAs from the extracted layout and the other cells from their schematics; `cdta_bandwidth` is judged on Magic's extraction alone by `signoff/cdta.toml`. `model_agreement` compares the real-number model with that transistor view, `sar_bench` runs the SAR around the model, and the flow rows come from the routed SAR. A blank cell is a corner at which the row is not judged; figures in brackets are printed there but not judged. Rows not met are listed, with their reasons, in `signoff/pending`. The datasheet (`doc/datasheet.rst`) describes the design and gives every row with its view and run.
+The table holds every locked row of the specification and the project's own rows. The values at each corner are from `signoff sim` runs of each bench at that corner on the final design (the benches of `signoff/scabiquad.toml`, with the 27 C trim and the corner's supply and temperature as each row states); every judged value was read again in the whole `signoff run` of `.ci/run` on a clean clone (exit 0 in 28 minutes) and agrees. Every filter figure simulates the four CDTAs and the next-stage CDTAs from the extracted layout and the other cells from their schematics; `cdta_bandwidth` is judged on Magic's extraction alone by `signoff/cdta.toml`. `model_agreement` compares the real-number model with that transistor view, `sar_bench` runs the SAR around the model, and the flow rows come from the routed SAR. A blank cell is a corner at which the row is not judged; figures in brackets are printed there but not judged. Rows not met are listed, with their reasons, in `signoff/pending`. The datasheet (`doc/datasheet.rst`) describes the design and gives every row with its view and run.
 
 | row | limit | tt | slow | fast | met |
 |---|---|---|---|---|---|
 | function_typical (trim, f0 error) | -5 to 5 % | 0.49 | | | yes |
 | function_corners (trim, f0 error) | -5 to 5 % | 0.49 | 1.39 | -0.43 | yes |
 | f0_trimmed_low (trim_pvt) | at least 0.95 MHz | 0.990 | 0.970 | 0.981 | yes |
-| f0_trimmed_high (trim_pvt) | at most 1.05 MHz | 1.005 | 1.013 | 1.004 | yes |
+| f0_trimmed_high (trim_pvt) | at most 1.05 MHz | 1.004 | 1.013 | 1.004 | yes |
 | span_low (codes, 27 C) | at most 0.70 MHz | 0.591 | (0.468) | (0.769) | yes |
 | span_high (codes, 27 C) | at least 1.30 MHz | 1.355 | (1.091) | (1.735) | yes |
 | step (codes, 27 C) | at most 1.5 % | 1.38 | 1.43 | 1.29 | yes |
