@@ -62,6 +62,8 @@ Trim
 Model
    ``khn_model`` (SystemVerilog, real numbers) is the filter's behavioural view. Each CDTA is its p and n current gains with their lags, a z node with its own conductance and capacitance, and its x+ and x- transconductances with their lags. The z loads are g/(1 + s tau) + s C, and C1 and C2 are the placed cap_cmim. The DAC law is (N + code)/D, and every block figure is interpolated over the tail current from block benches at codes 0, 27, 54, 90 and 127. The block benches (``model_cdta.sp``, ``model_cap.sp``, the z loads, the DAC and the bias chain) run at the same corner, supply and temperature as the transistor run that the model is compared with, and no parameter is fitted to the whole filter. The model steps exactly on a fixed 10 ns grid (the matrix exponential of the loop equations, with the input linear between steps), and its test gives the analytic f0 and Q of an ideal biquad within 0.1% and 0.3%. The parameters are read at time zero from the file named by ``+khn_params``.
 
+   The model reads f0 2.9 to 3.5% above the transistors (``model``), against the specification's 2%. The four CDTAs couple signal into each other through their shared bias lines, which lowers the filter's f0 by 3.1% at tt (a one-off run with a bias chain for each CDTA, in the design notes), and no block bench of one CDTA holds that coupling yet.
+
 Pins
 ----
 

@@ -282,7 +282,7 @@ Model agreement (open)
         - +3.46%
         - +2.95%
 
-   Each figure is the worst of the four codes from ``model`` at that corner (extracted CDTA). A slow pole and zero pair lowers the transconductance by 1.4% between 10 kHz and 1 MHz, so gains read at 10 kHz overstated it. At the SAR's code the model reads +2.26, +1.75 and +2.29% high. The measured block responses put into the same loop equations without any fit give 0.981 MHz at tt and code 54 against 0.963 MHz on transistors (a one-off calculation from the block benches' data), so about 1.9% comes from an effect that no block bench holds. The coupling through vref is estimated at +0.4% in the wrong direction, and loading the x outputs with n inputs changed nothing; coupling through the shared lines vcp, vlg and vzo is not tested. The row stays open with these figures.
+   Each figure is the worst of the four codes from ``model`` at that corner (extracted CDTA). A slow pole and zero pair lowers the transconductance by 1.4% between 10 kHz and 1 MHz, so gains read at 10 kHz overstated it. At the SAR's code the model reads +2.26, +1.75 and +2.29% high. The measured block responses put into the same loop equations without any fit give 0.981 MHz at tt and code 54 against 0.963 MHz on transistors (a one-off calculation from the block benches' data), so about 1.9% comes from an effect that no block bench holds. The coupling through vref is estimated at +0.4% in the wrong direction, and loading the x outputs with n inputs changed nothing. A one-off AC run at tt and code 54 of a copy of the top level in which each CDTA and its z load have their own bias core, DAC and bias tree (not kept in the project) gives f0 = 0.993 MHz and Q = 0.692, against 0.963 MHz and 0.700 with the shared bias lines, and the model's 0.987 MHz lies 0.6% below it. The miss is therefore the signal that the CDTAs couple into each other through the shared bias lines (vref, vcp, vlg and vzo), which lowers f0 by 3.1%, and which no block bench of one CDTA holds. A block bench of that coupling (each line's impedance and each CDTA's injection into it) is the way to the row; it is not built, and the row stays open with these figures.
 
 z loads with negative susceptance
    The z load's conductance lags its own transconductor, so at 1 MHz the load reads as -411 fF rather than a capacitance (``model_cdta.sp`` at tt). Lumped into the summer's z node this gave the node -11 fF, and the model's integration diverged. The loads are now modelled as g/(1 + s tau) + s C.
