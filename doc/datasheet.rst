@@ -3,7 +3,7 @@ scabiquad
 
 1 MHz current-mode biquad on IHP SG13G2 ``sg13_lv`` devices
 
-scabiquad is the channel filter of a low-IF receiver. It is a Kerwin-Huelsman-Newcomb (KHN) biquad of four current differencing transconductance amplifiers (CDTAs) with simultaneous low-pass, band-pass and high-pass current outputs at f0 = 1 MHz and Q = 0.707. Every gain of the loop is a ratio of transconductances biased from one constant-gm core, so a 7-bit bias DAC moves f0 and leaves Q and the passband gains alone. The DAC code is found once in production by the successive-approximation register ``sar``, which compares the high-pass and low-pass amplitudes of a 1 MHz test tone. The filter runs from 1.08 to 1.32 V and -40 to 125 C and draws 0.575 mA at the typical corner.
+scabiquad is the channel filter of a low-IF receiver. It is a Kerwin-Huelsman-Newcomb (KHN) biquad of four current differencing transconductance amplifiers (CDTAs) with simultaneous low-pass, band-pass and high-pass current outputs at f0 = 1 MHz and Q = 0.707. Every gain of the loop is a ratio of transconductances biased from one constant-gm core, so a 7-bit bias DAC moves f0 and leaves Q and the passband gains alone. The DAC code is found once in production by the successive-approximation register ``sar``, which compares the high-pass and low-pass amplitudes of a 1 MHz test tone. The filter runs from 1.08 to 1.32 V and -40 to 125 C and draws 0.575 mA at the typical corner (``supply`` at tt, extracted view).
 
 Design
 ------
@@ -17,7 +17,7 @@ Filter loop
       Q = \frac{g_{L3}}{g_3}\sqrt{\frac{g_4 C_1}{k\,g_2 C_2}}, \qquad
       \frac{I_{hp}}{I_{in}} = -\frac{k\,s^2}{s^2 + s\,\omega_0/Q + \omega_0^2}
 
-   and the band-pass and low-pass outputs are the high-pass current integrated once and twice. With equal transconductances and C1 = C2 = 20 pF (cap_cmim, 115.47 um square), f0 = g/(2 pi C) and g is 125 uS at 1 MHz. The ratio gL3/g3 is 7/13 by finger count, which gives Q = 0.54 in the ideal loop. The trimmed filter reads 0.70 at tt, because each z load's conductance lags its own transconductor (at 1 MHz the load reads as a negative capacitance of about 400 fF) and the CDTA's poles add phase in every path. The model, which carries these lags from the block benches, gives 0.69 at tt.
+   and the band-pass and low-pass outputs are the high-pass current integrated once and twice. With equal transconductances and C1 = C2 = 20 pF (cap_cmim, 115.47 um square), f0 = g/(2 pi C) and g is 125 uS at 1 MHz. The ratio gL3/g3 is 7/13 by finger count, which gives Q = 0.54 in the ideal loop. The trimmed filter reads 0.70 at tt (``q`` at tt, extracted view), because each z load's conductance lags its own transconductor (at 1 MHz the load reads as a negative capacitance of about 400 fF in ``model_cdta.sp`` at tt) and the CDTA's poles add phase in every path. The model, which carries these lags from the block benches, gives 0.69 at tt (``make records``).
 
    f0 is the frequency at which the low-pass output lags the current entering ``iin`` by 90 degrees more than at DC, and Q is the low-pass gain at f0 over its DC gain. Both are read against the pin current.
 
@@ -28,7 +28,7 @@ z loads
    ``zload`` and ``zload_q`` are copies of the CDTA's x- output path fed back to z, so their conductance follows the x outputs over process and temperature. ``zload_q`` has seven of the pair's and tail's 13 fingers at the same finger width.
 
 Bias core, trim DAC and bias tree
-   A beta-multiplier constant-gm core sets every transconductance: M1 is 13 gm units at the pair's current per finger and M2 is 104 (K = 8), and its resistor is rppd (1u/36u) in series with rhigh (1u/22u), whose negative temperature coefficient offsets the fall of gm Rb with temperature. A cascode on M2 holds the core within 0.42% over supply, and a start-up branch drives the core out of its zero-current state and turns off once the core runs. The core sources ``iref`` for the input stages and ``idac`` for the DAC.
+   A beta-multiplier constant-gm core sets every transconductance: M1 is 13 gm units at the pair's current per finger and M2 is 104 (K = 8), and its resistor is rppd (1u/36u) in series with rhigh (1u/22u), whose negative temperature coefficient offsets the fall of gm Rb with temperature. A cascode on M2 holds the core within 0.42% over supply (a one-off characterisation on the schematic, in the design notes), and a start-up branch drives the core out of its zero-current state and turns off once the core runs. The core sources ``iref`` for the input stages and ``idac`` for the DAC.
 
    The DAC is a binary-weighted NMOS mirror of 0.3u/36u units under 0.3u/12u cascodes. A fixed part of 54 units and the seven switched bits give
 
@@ -348,7 +348,7 @@ Each figure names the bench that made it, and every bench runs at the corner's o
 
 Figures in brackets are printed at a corner at which the row is not judged. The slack corners of ``flow`` are the kit's slow and fast Liberty of the standard cells, each timed alone on the routed ``sar``. The noise figure is an estimate from ``.noise`` of the filter alone, whose source and load resistors are noiseless; ngspice has no periodic noise analysis.
 
-The model's records over all 128 codes and over the supply and temperature grid at each corner, too long for the sign-off, are in the records from the model (``make records``). Every model figure there reads high by about the amount that ``model`` prints.
+The model's records over all 128 codes and over the supply and temperature grid at each corner, too long for the sign-off, are in the records from the model (``make records``). Every model figure there reads high by about the amount that ``model`` prints. The records were made before the model kept each code's transition matrix and before the tester sampled on the model's own grid; neither changes the model's equations, and ``model`` at tt printed the same figures to the printed digits before and after both changes.
 
 Curves
 ------

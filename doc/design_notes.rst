@@ -291,13 +291,13 @@ Input held over a step
    With the input held constant over each 10 ns step, the summer's wide-band path aliased it, and ``|HP/LP|`` of an ideal biquad in the model read 0.980 instead of 1.001 (``tests/test_model.py``). The step now takes the input as linear between steps.
 
 Model speed in Icarus
-   A fourth-order Runge-Kutta step of 50 ps took 4 minutes for 30 us of model time. The exact step of the linear equations (a matrix exponential on a 10 ns grid) takes about 4 s for a tone run, but it was recomputed at each code change, and the tone source and the tester's samples ran every 1 ns, ten times the model's grid. ``sar_bench`` took 14 minutes on one core. The model now keeps the transition matrix of each code it meets, which brought the bench to 4.8 minutes (``sar_bench`` run alone). Moving the tone source and the tester's samples onto the model's grid, half a step off its updates, left it at 5.1 minutes, because the dense step of 24 states then takes most of the time.
+   A fourth-order Runge-Kutta step of 50 ps took 4 minutes for 30 us of model time. The exact step of the linear equations (a matrix exponential on a 10 ns grid) takes about 4 s for a tone run, but it was recomputed at each code change, and the tone source and the tester's samples ran every 1 ns, ten times the model's grid. ``sar_bench`` took 14 minutes on one core. The model now keeps the transition matrix of each code it meets, which brought the bench to 4.8 minutes (``sar_bench`` run alone). Moving the tone source and the tester's samples onto the model's grid, half a step off its updates, and reading the tester's own sums instead of a copy in the bench left it at 4.9 minutes, because the dense step of 24 states then takes most of the time.
 
 Tone phase in the SAR bench
    The tester's window of 0.5 us is shorter than the period of any tone below 2 MHz, so its decision depends on the tone's phase in the window, and near 0.6 to 0.7 MHz ``|HP|``/``|LP|`` rose with frequency with a slope of about 1 instead of 2 (``sar_bench``, first version). The bench's tone now restarts at each rising clock edge, so every window sees the same phase, and each new tone gets one period to settle.
 
 Icarus and Verilator
-   Icarus 13 stopped with a segmentation fault where an array element was passed as a task's output argument, so the SAR bench passes plain variables. A Verilator 5.046 build of the model ended with signal 9 after a duplicate-symbol error from the assembler, so the model runs in Icarus only.
+   Icarus 13 stopped with a segmentation fault where an array element was passed as a task's output argument, so the SAR bench passes plain variables (one-off runs of the bench). A Verilator 5.046 build of the model ended with signal 9 after a duplicate-symbol error from the assembler, so the model runs in Icarus only.
 
 First circuit: CDTA
 -------------------
