@@ -91,6 +91,29 @@ def q_from_bandpass(frequency, bandpass, f0):
     return f0 / (upper - lower)
 
 
+def bandpass_peak(frequency, bandpass):
+    """Peak frequency of the band-pass output and that frequency over its -3 dB bandwidth.
+
+    The peak is the vertex of a parabola through the largest point and its neighbours in log
+    frequency and log magnitude, so that it falls between the points of the sweep."""
+    frequency = numpy.asarray(frequency, dtype=float)
+    magnitude = numpy.abs(bandpass)
+    peak = int(numpy.argmax(magnitude))
+    if peak == 0 or peak == len(magnitude) - 1:
+        raise MeasureError("band-pass peak at the sweep's edge")
+    x = numpy.log(frequency[peak - 1:peak + 2])
+    y = numpy.log(magnitude[peak - 1:peak + 2])
+    curvature, slope, constant = numpy.polyfit(x - x[1], y, 2)
+    if curvature >= 0:
+        raise MeasureError("band-pass magnitude not curved down at its peak")
+    offset = -slope / (2.0 * curvature)
+    peak_frequency = math.exp(x[1] + offset)
+    level = math.exp(constant + slope * offset + curvature * offset * offset) / math.sqrt(2)
+    lower = crossing(frequency[: peak + 1], magnitude[: peak + 1], level)
+    upper = crossing(frequency[peak:], magnitude[peak:], level)
+    return peak_frequency, peak_frequency / (upper - lower)
+
+
 def magnitude_at(frequency, response, at):
     """|response| at one frequency, interpolated in log frequency and log magnitude inside the sweep."""
     frequency = numpy.asarray(frequency, dtype=float)

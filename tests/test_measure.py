@@ -50,6 +50,30 @@ def test_bandpass_peak_at_edge_fails():
         measure.q_from_bandpass(FREQUENCY, biquad(FREQUENCY, 1e6, 0.707, "lp"), 1e6)
 
 
+@pytest.mark.parametrize("f0, q", [(0.8e6, 0.5), (1.0e6, 0.707), (1.3e6, 1.4), (1.34e6, 0.61)])
+def test_bandpass_peak_of_known_biquad(f0, q):
+    frequency = numpy.logspace(4, 8, 201)
+    peak, bandwidth_q = measure.bandpass_peak(frequency, biquad(frequency, f0, q, "bp"))
+    assert peak == pytest.approx(f0, rel=3e-3)
+    assert bandwidth_q == pytest.approx(q, rel=5e-3)
+
+
+def test_bandpass_peak_between_sweep_points():
+    frequency = numpy.logspace(4, 8, 41)
+    peak, bandwidth_q = measure.bandpass_peak(frequency, biquad(frequency, 1.12e6, 0.707, "bp"))
+    assert peak == pytest.approx(1.12e6, rel=0.01)
+    assert bandwidth_q == pytest.approx(0.707, rel=0.03)
+
+
+def test_bandpass_peak_rejects_a_lowpass_and_a_notch():
+    frequency = numpy.logspace(4, 8, 201)
+    with pytest.raises(measure.MeasureError):
+        measure.bandpass_peak(frequency, biquad(frequency, 1e6, 0.707, "lp"))
+    notch = 1.0 + biquad(frequency, 1e6, 0.707, "bp")
+    with pytest.raises(measure.MeasureError):
+        measure.bandpass_peak(frequency, notch)
+
+
 def test_step_either_sign_and_order():
     assert measure.max_step_pct([1.0, 1.01, 1.03]) == pytest.approx(100 * (1.03 / 1.01 - 1), rel=1e-9)
     assert measure.max_step_pct([1.03, 1.01, 1.0]) == pytest.approx(100 * (1 - 1.01 / 1.03), rel=1e-9)
