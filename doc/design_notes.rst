@@ -257,9 +257,15 @@ Damping ratio by finger width
    A zload_q scaled to 0.6 of the zload's device widths gave Q from 0.670 to 0.790 over the corners, because narrow fingers shift Vt with process. zload_q's pair and tail are seven of the zload's 13 fingers at the same finger width, and its own mirrors are internal ratios of 1.
 
 Band-pass peak and band-pass Q (open)
-   The rows ``bp_peak`` and ``bp_q`` read the band-pass output, which the low-pass 90 degree figures do not see. On the present circuit the band-pass peak lies at 1.345 MHz at tt after the 27 C trim (``trim_pvt`` at tt) and the band-pass Q, peak frequency over the -3 dB bandwidth, is 0.610 at tt and 0.572 to 0.634 across 30 samples (``q`` at tt, extracted CDTA). The cause is excess phase: each CDTA's x outputs lag 4.5 degrees at 1 MHz (an equivalent pole of 12.6 MHz in ``cdta_ac`` at tt), of which the PMOS load nodes d1 and d2 give 2.8 degrees and the NMOS mirror nodes g1 and g2 2.1 degrees (one-off AC runs of the ``cdta_ac`` deck with node phases printed). The damping ratio 7/13 gives Q = 0.54 in the ideal loop, and the lags lift only the low-pass reading to 0.70.
+   The rows ``bp_peak`` and ``bp_q`` read the band-pass output, which the low-pass 90 degree figures do not see. On the present circuit the band-pass peak lies at 1.345, 1.327 and 1.382 MHz at tt, slow and fast after the 27 C trim (``trim_pvt``, extracted CDTA) and the band-pass Q, peak frequency over the -3 dB bandwidth, is 0.610, 0.583 and 0.643 at tt, slow and fast and 0.572 to 0.634 across 30 samples at tt (``q``, extracted CDTA). The cause is excess phase: each CDTA's x outputs lag 4.5 degrees at 1 MHz (an equivalent pole of 12.6 MHz in ``cdta_ac`` at tt), of which the PMOS load nodes d1 and d2 give 2.8 degrees and the NMOS mirror nodes g1 and g2 2.1 degrees (one-off AC runs of the ``cdta_ac`` deck with node phases printed). The damping ratio 7/13 gives Q = 0.54 in the ideal loop, and the lags lift only the low-pass reading to 0.70.
 
-   Attempt 1, not kept. Shorter output mirrors (PMOS loads 5 x 6u/0.5u, cascodes 5 x 3u/0.5u, NMOS mirrors 2 x 2.5u/2u), the pair and core unit at 0.8u/2u, the z loads with the CDTA's output devices, zload_q at 11 pair fingers on 7/13 of the current, C1 and C2 at 111 um square, and a 23 um cap_cmim from each CDTA's z to its x+ for phase lead, which the trim holds at cff/C1 of f0. The x-output lag fell to 1.44 degrees (40 MHz). With the CDTA drawn and extracted (DRC and LVS clean, ``cdta_bandwidth`` 61.5 MHz at slow, 125 C), ``trim_pvt`` gave a band-pass peak of 1.055, 1.059 and 1.049 MHz at tt, slow and fast, and ``q`` gave a band-pass Q of 0.699, 0.683 and 0.722 and a low-pass Q of 0.733, 0.736 and 0.751. The same runs moved ``vds_margin`` at fast from 53.8 to 41.1 mV and ``summer_gain`` at slow from 1.007 to 1.024, and the mismatch, THD, code, start-up and stability benches were not run on it, so the attempt was not kept. On the schematic, 30 samples with the feed-forward capacitor on all four CDTAs gave a low-pass Q of 0.694 to 0.778 (sigma 0.019), and with it on the two integrators alone 0.625 to 0.796 (sigma 0.036); NMOS mirrors of 2.5u/1u gave a sigma of 0.036 as well (one-off mismatch runs of the ``q`` search). The way on is the same attempt with the peak brought 1% lower and the margin at fast restored, then the benches not yet run.
+   Attempt 1, not kept. Shorter output mirrors (PMOS loads 5 x 6u/0.5u, cascodes 5 x 3u/0.5u, NMOS mirrors 2 x 2.5u/2u), the pair and core unit at 0.8u/2u, the z loads with the CDTA's output devices, zload_q at 11 pair fingers on 7/13 of the current, C1 and C2 at 111 um square, and a 23 um cap_cmim from each CDTA's z to its x+ for phase lead, which the trim holds at cff/C1 of f0. The x-output lag fell to 1.44 degrees (40 MHz, a one-off run of the ``cdta_ac`` deck on the schematic). With the CDTA drawn and extracted (DRC and LVS clean, ``cdta_bandwidth`` 61.5 MHz at slow, 125 C), ``trim_pvt`` gave a band-pass peak of 1.055, 1.059 and 1.049 MHz at tt, slow and fast, and ``q`` gave a band-pass Q of 0.699, 0.683 and 0.722 and a low-pass Q of 0.733, 0.736 and 0.751. The same runs moved ``vds_margin`` at fast from 53.8 to 41.1 mV and ``summer_gain`` at slow from 1.007 to 1.024, and the mismatch, THD, code, start-up and stability benches were not run on it, so the attempt was not kept. On the schematic, 30 samples with a 21 um feed-forward capacitor in each of the four CDTAs gave a low-pass Q of 0.694 to 0.778 (sigma 0.019), and with 26 um capacitors on the two integrators alone 0.625 to 0.796 (sigma 0.036); NMOS mirrors of 2.5u/1u gave a sigma of 0.036 as well (one-off mismatch runs of the ``q`` search). The way on is the same attempt with the peak brought 1% lower and the margin at fast restored, then the benches not yet run.
+
+Pseudo-transient step at the slow corner
+   With the circuits tried in attempt 1, at ss, -40 C, 1.08 V and code 99 to 117, the 40 us pseudo-transient stopped on "timestep too small" with its 200 ns step and settled with 50, 100 and 400 ns; the bench then fell back to source stepping and ngspice's own transient, which left the filter latched (low-pass gain near zero, one-off runs of the ``trim_pvt`` points). A retry of the pseudo-transient at 100 ns before the fallback is the fix; it was written with attempt 1 and is not in the benches, because the present circuit has not shown the stop.
+
+``codes`` time-out
+   In one whole ``signoff run`` the ``codes`` deck at slow stopped at its 30-minute time-out after 116 of its 128 codes, while every bench of that run took about 1.7 times as long as in the run before it (tt alone took 28 minutes). Its time-out is now 60 minutes, and the next whole run finished it. The deck's length, one operating point by source stepping for each code, is the cause; starting each code from the previous code's solution is not built.
 
 Model, SAR bench and flow
 -------------------------

@@ -18,7 +18,7 @@ Each CDTA has regulated common-gate inputs (a booster NMOS drives each common ga
 
 ## Results
 
-The table holds every locked row of the specification and the project's own rows. The values at each corner are from `signoff sim` runs of each bench at that corner on the final design (the benches of `signoff/scabiquad.toml`, with the 27 C trim and the corner's supply and temperature as each row states); every judged value was read again in the whole `signoff run` of `.ci/run` on a clean clone (exit 0 in 28 minutes) and agrees. Every filter figure simulates the four CDTAs and the next-stage CDTAs from the extracted layout and the other cells from their schematics; `cdta_bandwidth` is judged on Magic's extraction alone by `signoff/cdta.toml`. `model_agreement` compares the real-number model with that transistor view, `sar_bench` runs the SAR around the model, and the flow rows come from the routed SAR. A blank cell is a corner at which the row is not judged; figures in brackets are printed there but not judged. Rows not met are listed, with their reasons, in `signoff/pending`. The datasheet (`doc/datasheet.rst`) describes the design and gives every row with its view and run.
+The table holds every locked row of the specification and the project's own rows. The values at each corner are from `signoff sim` runs of each bench at that corner on the final design (the benches of `signoff/scabiquad.toml`, with the 27 C trim and the corner's supply and temperature as each row states); every judged value was read again in the whole `signoff run` of `.ci/run` on a clean clone (exit 0 in 28 minutes) and agrees. Every filter figure simulates the four CDTAs and the next-stage CDTAs from the extracted layout and the other cells from their schematics; `cdta_bandwidth` is judged on Magic's extraction alone by `signoff/cdta.toml`. `model_agreement` compares the real-number model with that transistor view, `sar_bench` runs the SAR around the model, and the flow rows come from the routed SAR. A blank cell is a corner at which the row is not judged; figures in brackets are printed there but not judged. The three band-pass rows were read from the whole `signoff run` of `.ci/run` on a clean clone of the commit that added the 60-minute time-out of `codes` (exit 0 in about 68 minutes on this machine), extracted CDTA. Rows not met are listed, with their reasons, in `signoff/pending`. The datasheet (`doc/datasheet.rst`) describes the design and gives every row with its view and run.
 
 | row | limit | tt | slow | fast | met |
 |---|---|---|---|---|---|
@@ -49,6 +49,9 @@ The table holds every locked row of the specification and the project's own rows
 | summer_gain (trim_pvt, own row) | 0.99 to 1.01 | 0.999 | 1.007 | 0.989 | no |
 | lp_stopband (q, own row) | at most -36 dB | -40.6 | -40.0 | -41.0 | yes |
 | f0_mismatch (q, 30 samples, own row) | -5 to 5 % | -5.18 to +3.27 | | | no |
+| bp_peak (trim_pvt, own row) | 0.95 to 1.05 MHz | 1.345 | 1.327 | 1.382 | no |
+| bp_q (q, own row) | 0.6363 to 0.7777 | 0.610 | 0.583 | 0.643 | no |
+| bp_q_mismatch (q, 30 samples, own row) | 0.6363 to 0.7777 | 0.572 to 0.634 | | | no |
 | dynamic_range (noise, stretch) | at least 60 dB | 38.0 | 39.1 | 36.3 | stretch, not met |
 
 ## Benches
