@@ -7,12 +7,14 @@ scabiquad f0 of every trim code
 
 itone vbench nin dc 0 ac 1
 
-* operating points by source stepping alone, which finds the filter's own point at 27 C at every corner
-* in half the time of the pseudo-transient; a wrong point would show as a step
+* operating points by source stepping, which finds the filter's own point at 27 C at every corner in
+* half the time of the pseudo-transient; a wrong point would show as a step. Where stepping fails (code
+* 0 at slow), the pseudo-transient of the other benches takes over in place of ngspice's 10 us default
 .options noopiter gminsteps=0
 
 .control
 set num_threads=1
+optran 0 0 1 200n 40u 0
 setplot const
 let supply = @vsupply[dc]
 let codes = 128

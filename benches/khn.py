@@ -19,6 +19,9 @@ TRAN_OPTIONS = (".options method=gear reltol=1e-4",)
 # booster's threshold, its common gate a closed switch), which a transient leaves within 5 us; a deck
 # that the transient cannot settle is run again with the homotopies of OP_OPTIONS and each OP_RETRIES
 TRANSIENT_OP = "optran 0 0 0 200n 40u 0"
+# the pseudo-transient can stop on "timestep too small" with one step and settle with another (ss, -40 C,
+# 1.32 V with 200 ns), so other steps are tried before the homotopies
+TRANSIENT_OP_RETRIES = ("optran 0 0 0 100n 40u 0", "optran 0 0 0 400n 40u 0")
 OP_OPTIONS = (".options noopiter gminsteps=0",)
 OP_RETRIES = (".options noopiter gminsteps=0 itl6=100", ".options itl1=500")
 OP_FAILED = ("operating point could not be simulated", "transient op failed")
@@ -159,13 +162,15 @@ def deck(title, corner, body, control, temp=None, vdd=None, options=(), transien
 def run(corner, name, text, transient_op=True, stepping_first=False):
     """Run one deck in the corner's folder; any ngspice error or missing output fails.
 
-    A deck whose operating point fails is run again without TRANSIENT_OP and with OP_OPTIONS, then
-    with each of OP_RETRIES in its place. A deck that takes source stepping alone says
+    A deck whose operating point fails is run again with each of TRANSIENT_OP_RETRIES in place of
+    TRANSIENT_OP, then without it and with OP_OPTIONS, then with each of OP_RETRIES in its place. A deck that takes source stepping alone says
     transient_op=False, and an operating point that needed ngspice's transient fallback fails it. stepping_first tries source stepping before TRANSIENT_OP,
     and takes its point only where ngspice needed no transient fallback."""
     failures = OP_FAILED if transient_op else OP_FAILED + ("transient op started",)
     homotopy = text.replace(TRANSIENT_OP + "\n", "", 1)
-    attempts = [text] + ([homotopy] if homotopy != text else [])
+    attempts = [text]
+    if homotopy != text:
+        attempts += [text.replace(TRANSIENT_OP + "\n", retry + "\n", 1) for retry in TRANSIENT_OP_RETRIES] + [homotopy]
     if stepping_first and homotopy != text:
         attempts = [homotopy] + attempts
     attempts += [homotopy.replace(OP_OPTIONS[0], retry, 1) for retry in OP_RETRIES if OP_OPTIONS[0] in homotopy]

@@ -37,15 +37,30 @@ def split_deck(text):
     return lines[0], lines[1:start], lines[start + 1:end]
 
 
+CAPACITORS = ("xc1", "xc2", "xlead1", "xlead2", "xlead3")
+
+
 def capacitor_lines(text):
-    """The integrating capacitors' instance lines of the top level, with their own nodes for the bench."""
+    """The integrating and lead capacitors' instance lines of the top level, each on its own bench node."""
     lines = []
-    for name in ("xc1", "xc2"):
+    for name in CAPACITORS:
         match = re.search(rf"^{name}\s+\S+\s+\S+\s+(cap_cmim\b.*)$", text, re.M | re.I)
         if not match:
             raise khn.BenchError(f"no {name} cap_cmim line in the top level")
         lines.append(f"{name} {name[1:]}_top 0 {match.group(1).strip()}")
     return lines
+
+
+def node_capacitances(capacitance):
+    """Each integrator's z node holds its grounded capacitor and the lead capacitors that leave it;
+    the lead capacitors end on common-gate inputs, which hold still."""
+    return {
+        "c1": capacitance["c1"] + capacitance["lead1"] + capacitance["lead3"],
+        "c2": capacitance["c2"] + capacitance["lead2"],
+        "lead1": capacitance["lead1"],
+        "lead2": capacitance["lead2"],
+        "lead3": capacitance["lead3"],
+    }
 
 
 def echoed(output, names):
@@ -182,8 +197,9 @@ def characterise(corner, temp, vdd, prefix="model", codes=CHARACTERISED):
     name = f"{prefix}_cap"
     steps = [line.replace("model_cap", name) for line in control]
     khn.run(corner, name, khn.deck(title, corner, circuit, steps, temp, vdd, transient_op=False), transient_op=False)
-    currents_cap = measure.read_single(os.path.join(corner.directory, name + ".txt"), 2)
-    capacitance = {key: abs(value.imag) / (2 * math.pi * CHARACTERISATION) for key, value in zip(("c1", "c2"), currents_cap)}
+    currents_cap = measure.read_single(os.path.join(corner.directory, name + ".txt"), len(CAPACITORS))
+    capacitance = node_capacitances({key[1:]: abs(value.imag) / (2 * math.pi * CHARACTERISATION)
+                                     for key, value in zip(CAPACITORS, currents_cap)})
 
     parameters = {
         "dac_offset": offset,
@@ -192,6 +208,9 @@ def characterise(corner, temp, vdd, prefix="model", codes=CHARACTERISED):
         "tree_gain": float(numpy.mean(ratios)),
         "c1": capacitance["c1"],
         "c2": capacitance["c2"],
+        "lead1": capacitance["lead1"],
+        "lead2": capacitance["lead2"],
+        "lead3": capacitance["lead3"],
         "table_points": len(table),
     }
     for index, values in enumerate(table):

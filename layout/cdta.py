@@ -20,20 +20,20 @@ SIZES = {
     "MT": (31.2, 7, 52),
     "M1": (15.6, 3, 13),
     "M2": (15.6, 3, 13),
-    "P1D": (60, 1, 10),
-    "P1A": (60, 1, 10),
-    "P1B": (60, 1, 10),
-    "P2D": (60, 1, 10),
-    "P2A": (60, 1, 10),
-    "P2B": (60, 1, 10),
+    "P1D": (60, 0.5, 10),
+    "P1A": (60, 0.5, 10),
+    "P1B": (60, 0.5, 10),
+    "P2D": (60, 0.5, 10),
+    "P2A": (60, 0.5, 10),
+    "P2B": (60, 0.5, 10),
     "C1A": (40, 0.5, 10),
     "C1B": (40, 0.5, 10),
     "C2A": (40, 0.5, 10),
     "C2B": (40, 0.5, 10),
-    "N1D": (10, 4, 10),
-    "N1O": (10, 4, 10),
-    "N2D": (10, 4, 10),
-    "N2O": (10, 4, 10),
+    "N1D": (5, 2, 2),
+    "N1O": (5, 2, 2),
+    "N2D": (5, 2, 2),
+    "N2O": (5, 2, 2),
 }
 
 # kind, drain, gate, source
@@ -89,7 +89,7 @@ def mirrored(pattern):
 # diffusion beside it, a space a diffusion break, lower case the mirrored side;
 # a pattern must hold each device's finger count, so edit it with the table
 LOADS = ["ABDBA", "DBABD", "ADBDA"]
-SINKS = ["DO", "OD", "DO", "OD", "DO"]
+SINKS = ["DOOD"]
 TAIL_MIXED = "*" + units("TGT") + "*"
 TAIL_PLAIN = "*" + units("TTT") + "*"
 INPUT_ROW = "*" + units("PNP") + "*"
@@ -110,7 +110,7 @@ GROUPS = {
     # the rows are cross-coupled, so the centroids share x and sit 1/13 of a row pitch apart
     "pair": ({"A": "M1", "B": "M2"}, ["* ABBAABBAABBAA *", "* BAABBAABBAABB *"]),
     "sinks": ({"D": "N1D", "O": "N1O", "d": "N2D", "o": "N2O"},
-              ["*" + units(row + mirrored(row)) + "*" for row in SINKS]),
+              ["+" + row + " " + mirrored(row) + "+" for row in SINKS]),
     "inputs": ({"P": "MSP", "N": "MSN", "B": "MB"},
                [INPUT_ROW, "*PPN+", "*B+", "+NPP*", INPUT_ROW]),
 }
@@ -126,6 +126,10 @@ BANDS = [["mirror_cascode", "mirror"],
          ["pair"],
          ["sinks", "inputs"]]
 BAND_GAPS = [2.5, 1.2, 0.4, 0.4]
+
+# the band under the mirror is packed from 1 um off the left edge, which keeps its wells in the cell,
+# the output over the common gates for the z column and the loads over the pair for d1 and d2
+LEFT_PACKED = [1]
 
 # rules and pitches (um)
 CONTACT_PITCH = 0.38
@@ -365,13 +369,16 @@ def slot_size(slot):
     return max(outer(n)[0] for n in names), sum(outer(n)[1] for n in names) + BAND_GAP * (len(names) - 1)
 
 
-# slots stretched to their band's height, the last tile of a stack taking the rest
+# slots stretched to their band's height, the last tile of a stack taking the rest, and the
+# tiles of a stack to one width, which leaves no nBuLay notch beside the narrower one (NBL.b)
 band_heights = []
 cell_width = 0.0
 for band in BANDS:
     height = max(slot_size(s)[1] for s in band)
     band_heights.append(height)
     for slot in band:
+        for name in slot_names(slot):
+            tiles[name]["inner_width"] = slot_size(slot)[0] - 2 * tiles[name]["tap"]
         last = slot_names(slot)[-1]
         t = tiles[last]
         t["inner_height"] = snap_side(t["inner_height"] + height - slot_size(slot)[1], down=True)
@@ -389,6 +396,8 @@ for b, band in enumerate(BANDS):
     if len(band) > 1 and gap < 2.0:
         gap = BAND_GAP
         x = (cell_width - total - gap * (len(band) - 1)) / 2
+    elif b in LEFT_PACKED:
+        gap, x = BAND_GAP, 1.0
     for slot in band:
         slot_width = slot_size(slot)[0]
         ty = y + band_heights[b]
@@ -411,7 +420,7 @@ cell_height = round(shift, 2)
 def row_origin(name, row):
     tile, group = tiles[name], groups[name]
     ox, oy = row["origin"]
-    x = tile["x"] + tile["tap"] + MARGIN + ox
+    x = tile["x"] + tile["tap"] + (tile["inner_width"] - group["width"]) / 2 + ox
     y = tile["y"] + tile["tap"] + (tile["inner_height"] + group["height"]) / 2 + oy
     return grid(x), grid(y)
 
@@ -686,11 +695,14 @@ for net in ("c1a", "c1b", "c2a", "c2b"):
     near = bars_of("cascodes", net)[0]
     bridge(net, [(near, None), (bars_of("loads", net)[0], None)], M2[near]["y"])
 sinks_top = tile_box("sinks")[3]
+
+# xp and xn first: each is one stripe under the middle of a gate bar, where the g1 and g2
+# columns would otherwise land
+bridge("xp", [(("cascodes", 0, "xp"), None), (("sinks", 0, "xp"), None)], sinks_top + 0.2)
+bridge("xn", [(("cascodes", 0, "xn"), None), (("sinks", 0, "xn"), None)], sinks_top - 1.0)
 for net, offset in (("g1", 1.4), ("g2", 2.6)):
     join(net, ["sinks"])
     bridge(net, [(bars_of("cascodes", net)[0], None), (bars_of("sinks", net)[0], None)], sinks_top + offset)
-bridge("xp", [(("cascodes", 0, "xp"), None), (("sinks", 0, "xp"), None)], sinks_top + 0.2)
-bridge("xn", [(("cascodes", 0, "xn"), None), (("sinks", 0, "xn"), None)], sinks_top - 1.0)
 bridge("p", [(("common_gates", 0, "p"), None), (("inputs", 0, "p"), None)], sinks_top - 2.2)
 bridge("n", [(("common_gates", 0, "n"), None), (("inputs", 0, "n"), None)], sinks_top - 3.4)
 

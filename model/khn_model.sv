@@ -23,6 +23,7 @@ module khn_model (
 
     real dac_offset, dac_units, dac_input, tree_gain;
     real c1, c2;
+    real lead1, lead2, lead3;
 
     int  points;
     real table_bias [0:POINTS-1];
@@ -138,6 +139,9 @@ module khn_model (
         tree_gain  = parameter_value("tree_gain");
         c1 = parameter_value("c1");
         c2 = parameter_value("c2");
+        lead1 = parameter_value("lead1");
+        lead2 = parameter_value("lead2");
+        lead3 = parameter_value("lead3");
         points = int'(parameter_value("table_points"));
         if (points < 2 || points > POINTS)
             $fatal(1, "khn_model: table_points %0d outside 2 to %0d", points, POINTS);
@@ -224,6 +228,12 @@ module khn_model (
         rate(row, column, gain / limited(tau));
     endtask
 
+    // a lead capacitor from a z node into an input path: the path sees capacitance times the z node's rate
+    task automatic lead(input int row, input int block, input real gain, input real tau, input real capacitance);
+        for (int j = 0; j < SIZE; j++)
+            system[row][j] = system[row][j] + gain * capacitance / limited(tau) * system[6 * block + Z][j];
+    endtask
+
     task automatic build;
         int from_xp [0:3], from_xn [0:3];
         for (int i = 0; i < SIZE; i++) for (int j = 0; j < SIZE; j++) system[i][j] = 0.0;
@@ -261,6 +271,11 @@ module khn_model (
                 lag(6 * k + LOAD, load_tau[k]);
             end
         end
+
+        // lead capacitors: X2.z into X4.p, X4.z and X2.z into X1.n
+        lead(18 + P, 1, gain_p, tau_p, lead1);
+        lead(N, 3, gain_n, tau_n, lead2);
+        lead(N, 1, gain_n, tau_n, lead3);
     endtask
 
     // exp(system) by scaling, a taylor series and squaring; the two input columns give the terms of the

@@ -14,7 +14,7 @@ xload1 z1 vref1 vcp ibz1 vdd vss zload
 
 * integrator 1
 xint1 int1_p int1_n z2 int2_p damp_n vlg vcp vzo ibcg2 ibgm2 vref24 vdd vss cdta
-xc1 z2 vss cap_cmim w=115.47u l=115.47u
+xc1 z2 vss cap_cmim w=102.09u l=102.09u
 
 * damping: bp, gain g3/gL3 back into the summer
 xdamp damp_p damp_n z3 sum_n bp vlg vcp vzo ibcg3 ibgm3 vref3 vdd vss cdta
@@ -22,7 +22,13 @@ xload3 z3 vref3 vcp ibz3 vdd vss zload_q
 
 * integrator 2
 xint2 int2_p int2_n z4 sum_n lp vlg vcp vzo ibcg4 ibgm4 vref24 vdd vss cdta
-xc2 z4 vss cap_cmim w=115.47u l=115.47u
+xc2 z4 vss cap_cmim w=106.76u l=106.76u
+
+* phase lead against the lag of the cdta outputs, zeros near 7 to 8 f0 (integrators) and 15 f0 (damping
+* path); the grounded capacitors give up the same area, so each z node holds 20 pF
+xlead1 z2 int2_p cap_cmim w=40u l=40u
+xlead2 z4 sum_n cap_cmim w=44u l=44u
+xlead3 z2 sum_n cap_cmim w=36.2u l=36.2u
 
 * estimated wire loads between cells
 cw_sum_n sum_n vss 12f

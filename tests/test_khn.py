@@ -125,6 +125,24 @@ def test_plain_run_starts_with_the_pseudo_transient(monkeypatch):
     assert len(decks) == 1 and khn.TRANSIENT_OP in decks[0]
 
 
+def test_failed_pseudo_transient_retries_other_steps_before_stepping(monkeypatch):
+    decks = []
+    outputs = iter(["Error: Transient op failed, timestep too small", "Note: Transient op finished successfully"])
+    monkeypatch.setattr(khn, "_run_once", lambda corner, name, text: decks.append(text) or next(outputs))
+    khn.run(None, "sign", deck_with_transient_op())
+    assert len(decks) == 2 and khn.TRANSIENT_OP in decks[0] and khn.TRANSIENT_OP_RETRIES[0] in decks[1]
+
+
+def test_every_pseudo_transient_failing_ends_in_source_stepping(monkeypatch):
+    decks = []
+    failed = "Error: Transient op failed, timestep too small"
+    outputs = iter([failed] * (1 + len(khn.TRANSIENT_OP_RETRIES)) + ["Source stepping completed"])
+    monkeypatch.setattr(khn, "_run_once", lambda corner, name, text: decks.append(text) or next(outputs))
+    khn.run(None, "sign", deck_with_transient_op())
+    assert len(decks) == 2 + len(khn.TRANSIENT_OP_RETRIES)
+    assert "optran" not in decks[-1]
+
+
 def test_next_stage_prefix_names_a_second_chain():
     text = "\n".join(khn.next_stage(("xp1", "xn1"), prefix="next2"))
     assert "xnext2_xp1 xp1_load " in text and "vnext2_supply next2_vdd 0 {vdd}" in text

@@ -1,5 +1,6 @@
 import math
 import os
+import re
 import subprocess
 
 import numpy
@@ -41,6 +42,40 @@ def test_ideal_biquad_against_its_analytic_f0_and_q(bench, tmp_path):
     assert f0 == pytest.approx(125e-6 / (2 * math.pi * 20.01e-12), rel=1e-3)
     assert q == pytest.approx(0.7, rel=3e-3)
     assert numpy.abs(response["lp"][0]) == pytest.approx(1.0, rel=1e-3)
+
+
+def ideal_with(tmp_path, **changes):
+    text = open(IDEAL).read()
+    for name, value in changes.items():
+        text, count = re.subn(rf"^{name} .*$", f"{name} {value}", text, flags=re.M)
+        assert count == 1
+    path = tmp_path / "lead.params"
+    path.write_text(text)
+    return str(path)
+
+
+def ideal_f0_and_q(bench, parameters, data):
+    tones = "1,10,15,20,22,24,25,26,28,30,35,40,50"
+    result = run_bench(bench, parameters, "+mode=response", "+code=54", "+base=40000", "+settle=10000", f"+tones={tones}", f"+out={data}")
+    assert result.returncode == 0, result.stdout
+    frequency, vectors = measure.read_ac(data, ["iin", "lp", "bp", "hp"])
+    lowpass = vectors["lp"] / vectors["iin"]
+    f0 = measure.f0_from_lowpass(frequency, lowpass)
+    return f0, measure.q_from_lowpass(frequency, lowpass, f0)
+
+
+def test_damping_lead_lowers_f0_and_raises_q(bench, tmp_path):
+    # lead3 = C/10 adds C/10 times the summer's output to its own input: f0 by 1/sqrt(1.1), Q by sqrt(1.1)
+    f0, q = ideal_f0_and_q(bench, ideal_with(tmp_path, lead3="2.001e-12"), str(tmp_path / "lead3.txt"))
+    assert f0 == pytest.approx(125e-6 / (2 * math.pi * 20.01e-12) / math.sqrt(1.1), rel=2e-3)
+    assert q == pytest.approx(0.7 * math.sqrt(1.1), rel=5e-3)
+
+
+def test_integrator_lead_adds_damping(bench, tmp_path):
+    # lead2 = C/10 from X4.z into the summer's n input: 1/Q rises by 0.1 and f0 stays
+    f0, q = ideal_f0_and_q(bench, ideal_with(tmp_path, lead2="2.001e-12"), str(tmp_path / "lead2.txt"))
+    assert f0 == pytest.approx(125e-6 / (2 * math.pi * 20.01e-12), rel=2e-3)
+    assert q == pytest.approx(1.0 / (1.0 / 0.7 + 0.1), rel=5e-3)
 
 
 def test_ideal_trim_runs_to_the_top_code(bench):
@@ -135,10 +170,20 @@ def test_f0_errors_refuse_unmatched_codes():
 
 
 def test_capacitor_lines_from_the_top_level():
-    text = "xc1 z2 vss cap_cmim w=115.47u l=115.47u\nxc2 z4 vss cap_cmim w=100u l=100u\n"
-    assert model.capacitor_lines(text) == ["xc1 c1_top 0 cap_cmim w=115.47u l=115.47u", "xc2 c2_top 0 cap_cmim w=100u l=100u"]
+    text = ("xc1 z2 vss cap_cmim w=115.47u l=115.47u\nxc2 z4 vss cap_cmim w=100u l=100u\n"
+            "xlead1 z2 int2_p cap_cmim w=40u l=40u\nxlead2 z4 sum_n cap_cmim w=41u l=41u\nxlead3 z2 sum_n cap_cmim w=34u l=34u\n")
+    assert model.capacitor_lines(text) == ["xc1 c1_top 0 cap_cmim w=115.47u l=115.47u", "xc2 c2_top 0 cap_cmim w=100u l=100u",
+                                           "xlead1 lead1_top 0 cap_cmim w=40u l=40u", "xlead2 lead2_top 0 cap_cmim w=41u l=41u",
+                                           "xlead3 lead3_top 0 cap_cmim w=34u l=34u"]
     with pytest.raises(khn.BenchError):
-        model.capacitor_lines("xc1 z2 vss cap_cmim w=1u l=1u\n")
+        model.capacitor_lines("xc1 z2 vss cap_cmim w=1u l=1u\nxc2 z4 vss cap_cmim w=1u l=1u\n")
+
+
+def test_node_capacitances_add_the_leads_that_leave_each_node():
+    values = model.node_capacitances({"c1": 16e-12, "c2": 17e-12, "lead1": 2e-12, "lead2": 3e-12, "lead3": 1e-12})
+    assert values["c1"] == pytest.approx(19e-12)
+    assert values["c2"] == pytest.approx(20e-12)
+    assert (values["lead1"], values["lead2"], values["lead3"]) == (2e-12, 3e-12, 1e-12)
 
 
 def test_echoed_values():

@@ -192,7 +192,7 @@ N 2600 -910 2600 -1000 {lab=vdd}
 N 2600 -880 2660 -880 {lab=vdd}
 N 2600 -850 2600 -760 {lab=ibz3}
 N 2600 -760 2640 -760 {lab=ibz3}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2580 -880 0 0 {name=MZ3 l=2u w=15.08u ng=7 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2580 -880 0 0 {name=MZ3 l=2u w=19.38u ng=9 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2520 -880 0 0 {name=l23 sig_type=std_logic lab=itrim}
 C {lab_pin.sym} 2660 -880 0 1 {name=l24 sig_type=std_logic lab=vdd}
 C {opin.sym} 2640 -760 0 0 {name=p11 lab=ibz3}
@@ -203,7 +203,7 @@ T {4.24 uA
 copies MT0 1:1
 into the zload MGM} 2340 -700 0 0 0.2 0.2 {}
 T {2.28 uA
-7 of MT0's 13 fingers
+9 of MT0's 13 fingers
 for the zload_q tail} 2580 -660 0 0 0.2 0.2 {}
 T {0.349 V on every output} 1380 -620 0 0 0.2 0.2 {}
 
@@ -412,7 +412,7 @@ N 4660 -440 4660 -410 {lab=vdd}
 N 4660 -470 4660 -500 {lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 4440 -160 0 0 {name=MP0 l=2u w=32u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 4440 -720 0 0 {name=MPC l=0.5u w=20u ng=5 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 4440 -880 0 0 {name=MPL l=1u w=30u ng=5 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4440 -880 0 0 {name=MPL l=0.5u w=30u ng=5 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 4640 -440 0 0 {name=CVCP l=10u w=75u ng=15 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 4520 -160 0 1 {name=l50 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 4520 -720 0 1 {name=l51 sig_type=std_logic lab=vdd}
@@ -427,7 +427,7 @@ cascode replica, 5 x 4u/0.5u
 the cdta cascode finger} 4470 -680 0 0 0.2 0.2 {}
 T {3.98 uA
 replica of the cdta
-load, 5 x 6u/1u} 4470 -840 0 0 0.2 0.2 {}
+load, 5 x 6u/0.5u} 4470 -840 0 0 0.2 0.2 {}
 T {gate on vcp
 15 x 5u/10u} 4670 -400 0 0 0.2 0.2 {}
 T {0.830 V} 4350 -792 0 0 0.2 0.2 {}

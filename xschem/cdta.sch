@@ -402,7 +402,7 @@ N 2200 -920 2260 -920 {lab=vdd}
 N 2200 -890 2200 -860 {lab=d1}
 N 2200 -860 2200 -470 {lab=d1}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1760 -920 0 0 {name=P1A
-l=1u
+l=0.5u
 w=60u
 ng=10
 m=1
@@ -418,7 +418,7 @@ model=sg13_lv_pmos
 spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_pmos.sym} 2020 -920 0 1 {name=P1B
-l=1u
+l=0.5u
 w=60u
 ng=10
 m=1
@@ -434,7 +434,7 @@ model=sg13_lv_pmos
 spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_pmos.sym} 2180 -920 0 0 {name=P1D
-l=1u
+l=0.5u
 w=60u
 ng=10
 m=1
@@ -465,7 +465,8 @@ T {8.46 uA
 as C1A} 1990 -720 0 1 0.2 0.2 {}
 T {8.46 uA
 load diode
-10 x 6u/1u} 2210 -1000 0 0 0.2 0.2 {}
+10 x 6u/0.5u, short
+for a fast d1} 2210 -1000 0 0 0.2 0.2 {}
 
 N 2400 -950 2400 -1040 {lab=vdd}
 N 2400 -920 2340 -920 {lab=vdd}
@@ -489,7 +490,7 @@ N 2860 -760 2920 -760 {lab=vcp}
 N 2820 -760 2760 -760 {lab=vdd}
 N 2820 -730 2820 -680 {lab=xn}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2420 -920 0 1 {name=P2D
-l=1u
+l=0.5u
 w=60u
 ng=10
 m=1
@@ -497,7 +498,7 @@ model=sg13_lv_pmos
 spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_pmos.sym} 2580 -920 0 0 {name=P2B
-l=1u
+l=0.5u
 w=60u
 ng=10
 m=1
@@ -513,7 +514,7 @@ model=sg13_lv_pmos
 spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_pmos.sym} 2840 -920 0 1 {name=P2A
-l=1u
+l=0.5u
 w=60u
 ng=10
 m=1
@@ -566,17 +567,17 @@ N 2900 -160 2960 -160 {lab=vss}
 N 2900 -190 2900 -560 {lab=xp}
 N 2900 -560 3460 -560 {lab=xp}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2760 -160 0 1 {name=N2D
-l=4u
-w=10u
-ng=10
+l=2u
+w=5u
+ng=2
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_nmos.sym} 2880 -160 0 0 {name=N2O
-l=4u
-w=10u
-ng=10
+l=2u
+w=5u
+ng=2
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -585,8 +586,8 @@ C {lab_pin.sym} 2680 -220 0 0 {name=l58 sig_type=std_logic lab=g2}
 C {lab_pin.sym} 2680 -160 0 0 {name=l59 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2960 -160 0 1 {name=l60 sig_type=std_logic lab=vss}
 T {8.48 uA
-10 x 1u/4u
-l 4u for matching} 2730 -120 0 1 0.2 0.2 {}
+2 x 2.5u/2u
+short for a fast g2} 2730 -120 0 1 0.2 0.2 {}
 T {8.39 uA
 copies N2D 1:1} 2910 -120 0 0 0.2 0.2 {}
 
@@ -603,17 +604,17 @@ N 3280 -160 3340 -160 {lab=vss}
 N 3280 -190 3280 -480 {lab=xn}
 N 3280 -480 3460 -480 {lab=xn}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3140 -160 0 1 {name=N1D
-l=4u
-w=10u
-ng=10
+l=2u
+w=5u
+ng=2
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_nmos.sym} 3260 -160 0 0 {name=N1O
-l=4u
-w=10u
-ng=10
+l=2u
+w=5u
+ng=2
 m=1
 model=sg13_lv_nmos
 spiceprefix=X

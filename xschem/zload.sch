@@ -5,9 +5,8 @@ V {}
 S {}
 E {}
 T {tt, 27 C, 1.2 V, code 55, values of xload1} 0 -920 0 0 0.3 0.3 {}
-T {short mirrors, because with the cdta's 6u/1u and 1u/4u fingers
-the load's own loop oscillated at 27 MHz at ff, -40 C, 1.32 V
-(stable there with 8 pmos fingers)} 600 -900 0 0 0.2 0.2 {}
+T {the cdta's xn output path, device for device, so gL1 follows g1;
+the load's own loop keeps 62 deg at ff, -40 C, 1.32 V} 600 -900 0 0 0.2 0.2 {}
 T {0.349 V} 20 -192 0 0 0.2 0.2 {}
 T {0.693 V} 20 -332 0 0 0.2 0.2 {}
 T {0.399 V} 20 -492 0 0 0.2 0.2 {}
@@ -30,20 +29,19 @@ cdta pair unit} 1150 -300 0 1 0.2 0.2 {}
 T {8.43 uA
 copies P1D 1:1} 590 -760 0 1 0.2 0.2 {}
 T {8.46 uA
-load diode, 8 x 4u/0.5u
-low vsg keeps the pair's margin
-at ss, 125 C, 1.08 V} 890 -780 0 0 0.2 0.2 {}
+load diode, 10 x 6u/0.5u
+as the cdta's P1D} 890 -780 0 0 0.2 0.2 {}
 T {8.43 uA
 cascode on vcp
-8 cdta cascode fingers} 740 -530 0 0 0.2 0.2 {}
+as the cdta's C1B} 740 -530 0 0 0.2 0.2 {}
 T {8.49 uA
 as P1D} 1150 -760 0 1 0.2 0.2 {}
 T {8.65 uA
 copies P2D 1:1
 into z} 1450 -620 0 0 0.2 0.2 {}
 T {8.43 uA
-5 x 1u/2u
-l 2u for speed} 1290 -60 0 1 0.2 0.2 {}
+2 x 2.5u/2u
+as the cdta's N1D} 1290 -60 0 1 0.2 0.2 {}
 T {9.31 uA
 copies N1D 1:1
 into z} 1450 -60 0 0 0.2 0.2 {}
@@ -134,16 +132,16 @@ N 600 -680 520 -680 {lab=vdd}
 N 880 -680 960 -680 {lab=vdd}
 C {sg13g2_pr/sg13_lv_pmos.sym} 620 -680 0 1 {name=P1B
 l=0.5u
-w=32u
-ng=8
+w=60u
+ng=10
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_pmos.sym} 860 -680 0 0 {name=P1D
 l=0.5u
-w=32u
-ng=8
+w=60u
+ng=10
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
@@ -159,8 +157,8 @@ N 600 -470 600 -420 {lab=g1}
 N 600 -420 660 -420 {lab=g1}
 C {sg13g2_pr/sg13_lv_pmos.sym} 580 -500 0 0 {name=C1B
 l=0.5u
-w=32u
-ng=8
+w=40u
+ng=10
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
@@ -181,16 +179,16 @@ N 1160 -680 1080 -680 {lab=vdd}
 N 1440 -680 1520 -680 {lab=vdd}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1180 -680 0 1 {name=P2D
 l=0.5u
-w=32u
-ng=8
+w=60u
+ng=10
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_pmos.sym} 1420 -680 0 0 {name=P2A
 l=0.5u
-w=32u
-ng=8
+w=60u
+ng=10
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
@@ -215,7 +213,7 @@ N 1440 -120 1520 -120 {lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1320 -120 0 1 {name=N1D
 l=2u
 w=5u
-ng=5
+ng=2
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -223,7 +221,7 @@ spiceprefix=X
 C {sg13g2_pr/sg13_lv_nmos.sym} 1420 -120 0 0 {name=N1O
 l=2u
 w=5u
-ng=5
+ng=2
 m=1
 model=sg13_lv_nmos
 spiceprefix=X

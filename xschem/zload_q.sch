@@ -5,9 +5,8 @@ V {}
 S {}
 E {}
 T {tt, 27 C, 1.2 V, code 55, values of xload3} 0 -920 0 0 0.3 0.3 {}
-T {damping ratio gL3/g3 = 7/13 (pair and tail fingers)} 0 -880 0 0 0.25 0.25 {}
-T {short mirrors as in the zload, whose own loop oscillated at 27 MHz
-at ff, -40 C, 1.32 V with the cdta's 6u/1u and 1u/4u fingers} 600 -900 0 0 0.2 0.2 {}
+T {damping ratio gL3/g3 = 9/13 (pair and tail fingers)} 0 -880 0 0 0.25 0.25 {}
+T {the cdta's xn output path at 9/13 of its width} 600 -900 0 0 0.2 0.2 {}
 T {0.349 V} 20 -192 0 0 0.2 0.2 {}
 T {0.693 V} 20 -332 0 0 0.2 0.2 {}
 T {0.399 V} 20 -492 0 0 0.2 0.2 {}
@@ -18,32 +17,30 @@ T {0.832 V} 610 -600 0 0 0.2 0.2 {}
 T {0.353 V} 1240 -192 0 0 0.2 0.2 {}
 T {0.685 V} 1520 -392 0 0 0.2 0.2 {}
 T {2.28 uA
-7 cdta tail fingers
+9 cdta tail fingers
 l 7u for matching} 270 -60 0 1 0.2 0.2 {}
 T {9.12 uA
 4:1 of MGM} 450 -60 0 0 0.2 0.2 {}
 T {4.28 uA
-7 cdta pair fingers
+9 cdta pair fingers
 1.2u/3u} 890 -300 0 0 0.2 0.2 {}
 T {4.84 uA
-7 cdta pair fingers} 1150 -300 0 1 0.2 0.2 {}
+9 cdta pair fingers} 1150 -300 0 1 0.2 0.2 {}
 T {4.28 uA
 copies P1D 1:1} 590 -760 0 1 0.2 0.2 {}
 T {4.28 uA
-load diode, 5 x 4u/0.5u
-low vsg keeps the pair's margin
-at ss, 125 C, 1.08 V} 890 -780 0 0 0.2 0.2 {}
+load diode, 7 x 6u/0.5u
+9/13 of the cdta's P1D} 890 -780 0 0 0.2 0.2 {}
 T {4.28 uA
 cascode on vcp
-5 cdta cascode fingers} 740 -530 0 0 0.2 0.2 {}
+7 x 4u/0.5u} 740 -530 0 0 0.2 0.2 {}
 T {4.84 uA
 as P1D} 1150 -760 0 1 0.2 0.2 {}
 T {4.94 uA
 copies P2D 1:1
 into z} 1450 -620 0 0 0.2 0.2 {}
 T {4.28 uA
-3 x 1u/2u
-l 2u for speed} 1290 -60 0 1 0.2 0.2 {}
+2 x 1.75u/2u} 1290 -60 0 1 0.2 0.2 {}
 T {4.77 uA
 copies N1D 1:1
 into z} 1450 -60 0 0 0.2 0.2 {}
@@ -77,16 +74,16 @@ N 440 -240 880 -240 {lab=tail}
 N 880 -240 1160 -240 {lab=tail}
 C {sg13g2_pr/sg13_lv_nmos.sym} 300 -120 0 1 {name=MGM
 l=7u
-w=4.2u
-ng=7
+w=5.4u
+ng=9
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_nmos.sym} 420 -120 0 0 {name=MT
 l=7u
-w=16.8u
-ng=28
+w=21.6u
+ng=36
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -103,16 +100,16 @@ N 880 -340 960 -340 {lab=vss}
 N 1160 -340 1080 -340 {lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 860 -340 0 0 {name=M1
 l=3u
-w=8.4u
-ng=7
+w=10.8u
+ng=9
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_nmos.sym} 1180 -340 0 1 {name=M2
 l=3u
-w=8.4u
-ng=7
+w=10.8u
+ng=9
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -134,16 +131,16 @@ N 600 -680 520 -680 {lab=vdd}
 N 880 -680 960 -680 {lab=vdd}
 C {sg13g2_pr/sg13_lv_pmos.sym} 620 -680 0 1 {name=P1B
 l=0.5u
-w=20u
-ng=5
+w=42u
+ng=7
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_pmos.sym} 860 -680 0 0 {name=P1D
 l=0.5u
-w=20u
-ng=5
+w=42u
+ng=7
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
@@ -159,8 +156,8 @@ N 600 -470 600 -420 {lab=g1}
 N 600 -420 660 -420 {lab=g1}
 C {sg13g2_pr/sg13_lv_pmos.sym} 580 -500 0 0 {name=C1B
 l=0.5u
-w=20u
-ng=5
+w=28u
+ng=7
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
@@ -181,16 +178,16 @@ N 1160 -680 1080 -680 {lab=vdd}
 N 1440 -680 1520 -680 {lab=vdd}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1180 -680 0 1 {name=P2D
 l=0.5u
-w=20u
-ng=5
+w=42u
+ng=7
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_pmos.sym} 1420 -680 0 0 {name=P2A
 l=0.5u
-w=20u
-ng=5
+w=42u
+ng=7
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
@@ -214,16 +211,16 @@ N 1300 -120 1220 -120 {lab=vss}
 N 1440 -120 1520 -120 {lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1320 -120 0 1 {name=N1D
 l=2u
-w=3u
-ng=3
+w=3.5u
+ng=2
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_nmos.sym} 1420 -120 0 0 {name=N1O
 l=2u
-w=3u
-ng=3
+w=3.5u
+ng=2
 m=1
 model=sg13_lv_nmos
 spiceprefix=X

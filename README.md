@@ -14,7 +14,7 @@ scabiquad is the 1 MHz channel filter of a low-IF receiver on IHP SG13G2 `sg13_l
                                              X4.xp --> X1.n        X4.xn --> lp
 ```
 
-Each CDTA has regulated common-gate inputs (a booster NMOS drives each common gate, so the input sits at the booster's Vgs), a PMOS mirror that carries the n input into the p node, and a PMOS source on vzo that supplies z's DC current, so Iz = Ip - In. Its transconductor is a 13-finger pair of the bias core's gm unit (1.2u/3u) over a 1:4 tail, with cascoded PMOS and NMOS output mirrors for xp and xn. The z loads are copies of the CDTA's xn output path fed back to z, so g1/gL1 = 1 and g3/gL3 = 13/7 are ratios of matched fingers.
+Each CDTA has regulated common-gate inputs (a booster NMOS drives each common gate, so the input sits at the booster's Vgs), a PMOS mirror that carries the n input into the p node, and a PMOS source on vzo that supplies z's DC current, so Iz = Ip - In. Its transconductor is a 13-finger pair of the bias core's gm unit (1.2u/3u) over a 1:4 tail, with cascoded PMOS and NMOS output mirrors for xp and xn, short (0.5 um PMOS, 2 um NMOS) so that the x outputs add little phase at 1 MHz. The z loads are copies of the CDTA's xn output path fed back to z, so g1/gL1 = 1 and g3/gL3 = 13/9 are ratios of matched fingers. Three cap_cmim lead capacitors from the integrators' z nodes into the next common-gate inputs cancel the rest of the x outputs' lag, so the low-pass, band-pass and high-pass outputs share one f0 and Q.
 
 ## Results
 
