@@ -26,8 +26,9 @@ OP_OPTIONS = (".options noopiter gminsteps=0",)
 OP_RETRIES = (".options noopiter gminsteps=0 itl6=100", ".options itl1=500")
 OP_FAILED = ("operating point could not be simulated", "transient op failed")
 # the search keeps a bit while |HP| > TRIM_RATIO |LP|, so it stops on the last code whose f0 lies below
-# 1 MHz (1 + (1 - TRIM_RATIO)/2); one code step of f0 is about 0.6/(54 + code) (gm follows the
-# tail current as I^0.6), so 1 - 0.6/108 centres the final code on 1 MHz at the reset code's step
+# 1 MHz (1 + (1 - TRIM_RATIO)/2); one code step of f0 is about e/(54 + code) for f0 following the
+# tail current as I^e, and the threshold was set with e = 0.6 (codes at tt gives about 0.68), so
+# 1 - 0.6/108 centres the final code on 1 MHz at the reset code's step for that exponent
 GM_EXPONENT = 0.6
 DAC_OFFSET = 54
 TRIM_RATIO = 1.0 - GM_EXPONENT / (DAC_OFFSET + RESET_CODE)

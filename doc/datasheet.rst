@@ -39,7 +39,7 @@ Bias core, trim DAC and bias tree
    which is 0.51 at code 0, 1.02 at the reset code 54 and 1.71 at code 127. ``bias_tree`` fans the trimmed current out to the six tails and the untrimmed and trimmed halves to the input stages, and makes the three vref lines (summer, damping stage, integrators), vcp for the PMOS cascodes and vzo for the z sources from replicas.
 
 Trim
-   The trim runs once, at 27 C and 1.2 V. The tester drives a 5 uA peak tone at 1 MHz into ``iin``, rectifies and averages the high-pass and low-pass output currents over one tone period after each code change and returns hp_gt_lp = 1 when ``|HP|`` exceeds 0.9944 ``|LP|``, which means that f0 lies below 1 MHz. The threshold, 1 - 0.6/(54 + 54), centres the search's last half step on 1 MHz, because f0 follows the DAC current as about I^0.6.
+   The trim runs once, at 27 C and 1.2 V. The tester drives a 5 uA peak tone at 1 MHz into ``iin``, rectifies and averages the high-pass and low-pass output currents over half a tone period, one period of the rectified tone, after each code change and returns hp_gt_lp = 1 when ``|HP|`` exceeds 0.9944 ``|LP|``, which means that f0 lies below 1 MHz. The threshold, 1 - 0.6/(54 + 54), centres the search's last half step on 1 MHz for an f0 that follows the DAC current as I^0.6, the exponent it was set with. ``codes`` at tt gives about 0.68 (0.590 MHz at code 0 and 1.343 MHz at code 127, trim currents in the ratio 181 to 54), so the half step is about 13% wider than the threshold assumes.
 
    ``sar`` starts from code 64 on ``start``. On each rising edge of ``clk`` it keeps the trial bit while hp_gt_lp is 1, clears it otherwise and sets the next, and after the seventh decision it raises ``done`` and holds the code. Reset gives the untrimmed code 54 with ``done`` low.
 
@@ -52,12 +52,12 @@ Trim
         - 2.5 us
       * - clock high (settling after a code change)
         - 2.0 us
-      * - clock low (averaging window, one tone period)
+      * - clock low (averaging window, half a tone period, one period of the rectified tone)
         - 0.5 us
       * - decisions
         - 7
       * - from the clock edge that takes ``start`` to ``done``
-        - 17.5 us (8 periods)
+        - 17.5 us (7 periods)
 
 Model
    ``khn_model`` (SystemVerilog, real numbers) is the filter's behavioural view. Each CDTA is its p and n current gains with their lags, a z node with its own conductance and capacitance, and its x+ and x- transconductances with their lags. The z loads are g/(1 + s tau) + s C, and C1 and C2 are the placed cap_cmim. The DAC law is (N + code)/D, and every block figure is interpolated over the tail current from block benches at codes 0, 27, 54, 90 and 127. The block benches (``model_cdta.sp``, ``model_cap.sp``, the z loads, the DAC and the bias chain) run at the same corner, supply and temperature as the transistor run that the model is compared with, and no parameter is fitted to the whole filter. The model steps exactly on a fixed 10 ns grid (the matrix exponential of the loop equations, with the input linear between steps), and its test gives the analytic f0 and Q of an ideal biquad within 0.1% and 0.3%. The parameters are read at time zero from the file named by ``+khn_params``.
