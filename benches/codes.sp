@@ -8,8 +8,8 @@ scabiquad f0 of every trim code
 itone vbench nin dc 0 ac 1
 
 * operating points by source stepping, which finds the filter's own point at 27 C at every corner in
-* half the time of the pseudo-transient; a wrong point would show as a step. Where stepping fails (code
-* 0 at slow), the pseudo-transient of the other benches takes over in place of ngspice's 10 us default
+* half the time of the pseudo-transient; a wrong point would show as a step. Where stepping fails, the
+* 40 us pseudo-transient of the other benches is tried in place of ngspice's 10 us default
 .options noopiter gminsteps=0
 
 .control

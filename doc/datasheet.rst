@@ -3,7 +3,7 @@ scabiquad
 
 1 MHz current-mode biquad on IHP SG13G2 ``sg13_lv`` devices
 
-scabiquad is the channel filter of a low-IF receiver. It is a Kerwin-Huelsman-Newcomb (KHN) biquad of four current differencing transconductance amplifiers (CDTAs) with simultaneous low-pass, band-pass and high-pass current outputs at f0 = 1 MHz and Q = 0.707. Every gain of the loop is a ratio of transconductances biased from one constant-gm core, so a 7-bit bias DAC moves f0 and leaves Q and the passband gains alone. The DAC code is found once in production by the successive-approximation register ``sar``, which compares the high-pass and low-pass amplitudes of a 1 MHz test tone. The filter runs from 1.08 to 1.32 V and -40 to 125 C and draws 0.575 mA at the typical corner (``supply`` at tt, extracted view).
+scabiquad is the channel filter of a low-IF receiver. It is a Kerwin-Huelsman-Newcomb (KHN) biquad of four current differencing transconductance amplifiers (CDTAs) with simultaneous low-pass, band-pass and high-pass current outputs at f0 = 1 MHz and Q = 0.707. Every gain of the loop is a ratio of transconductances biased from one constant-gm core, so a 7-bit bias DAC moves f0 and leaves Q and the passband gains alone. The DAC code is found once in production by the successive-approximation register ``sar``, which compares the high-pass and low-pass amplitudes of a 1 MHz test tone. The filter runs from 1.08 to 1.32 V and -40 to 125 C and draws 0.581 mA at the typical corner (``supply`` at tt, extracted view).
 
 Design
 ------
@@ -17,15 +17,17 @@ Filter loop
       Q = \frac{g_{L3}}{g_3}\sqrt{\frac{g_4 C_1}{k\,g_2 C_2}}, \qquad
       \frac{I_{hp}}{I_{in}} = -\frac{k\,s^2}{s^2 + s\,\omega_0/Q + \omega_0^2}
 
-   and the band-pass and low-pass outputs are the high-pass current integrated once and twice. With equal transconductances and C1 = C2 = 20 pF (cap_cmim, 115.47 um square), f0 = g/(2 pi C) and g is 125 uS at 1 MHz. The ratio gL3/g3 is 7/13 by finger count, which gives Q = 0.54 in the ideal loop. The trimmed filter reads 0.70 at tt (``q`` at tt, extracted view), because each z load's conductance lags its own transconductor (at 1 MHz the load reads as a negative capacitance of about 400 fF in ``model_cdta.sp`` at tt) and the CDTA's poles add phase in every path. The model, which carries these lags from the block benches, gives 0.69 at tt (``make records``).
+   and the band-pass and low-pass outputs are the high-pass current integrated once and twice. With equal transconductances and C1 = C2 = 20 pF, f0 = g/(2 pi C) and g is 125 uS at 1 MHz. The ratio gL3/g3 is 9/13 by finger count, which gives Q = 0.69.
+
+   Each x output lags its z node by its mirrors' poles, and each z load's conductance lags its own transconductor. Three lead capacitors cancel that lag where it moves the response: ``xlead1`` (cap_cmim, 40 um square, 2.40 pF) from X2's z node into X4's p input, ``xlead2`` (44 um, 2.90 pF) from X4's z node into the summer's n input, and ``xlead3`` (36.2 um, 1.97 pF) from X2's z node into the summer's n input. Each adds C dVz/dt to the current into the input that it feeds, zeros near 7 to 8 f0 on the integrators and near 15 f0 on the damping path. The grounded capacitors C1 (102.09 um square) and C2 (106.76 um square) are smaller by the same area, so each integrator's z node holds 20 pF. After the trim the three outputs then share f0 and Q: at tt the low-pass Q is 0.703, the band-pass Q (peak frequency over the -3 dB bandwidth) 0.694, and the band-pass peak lies within 1% of 1 MHz (``q`` and ``trim_pvt`` at tt, extracted view). The model carries the lags and the lead capacitors from the block benches.
 
    f0 is the frequency at which the low-pass output lags the current entering ``iin`` by 90 degrees more than at DC, and Q is the low-pass gain at f0 over its DC gain. Both are read against the pin current.
 
 CDTA
-   Each CDTA has regulated common-gate p and n inputs: a booster NMOS drives each common gate and holds its input at the booster's Vgs (0.30 to 0.36 V). The p common gate's drain feeds z directly, and the n input reaches z through a PMOS mirror (15 fingers of 2.8u/0.5u) with a cascode whose body is tied to its source, so Iz = Ip - In. A long PMOS source on the line vzo supplies z's DC current. The transconductor is a pair of 13 fingers a side of the bias core's gm unit (1.2u/3u) over a 1:4 tail, with cascoded PMOS and NMOS output mirrors for x+ and x-. One CDTA is drawn (see Layout).
+   Each CDTA has regulated common-gate p and n inputs: a booster NMOS drives each common gate and holds its input at the booster's Vgs (0.30 to 0.36 V). The p common gate's drain feeds z directly, and the n input reaches z through a PMOS mirror (15 fingers of 2.8u/0.5u) with a cascode whose body is tied to its source, so Iz = Ip - In. A long PMOS source on the line vzo supplies z's DC current. The transconductor is a pair of 13 fingers a side of the bias core's gm unit (1.2u/3u) over a 1:4 tail, with cascoded PMOS and NMOS output mirrors for x+ and x-: PMOS loads of 10 x 6u/0.5u, cascodes of 10 x 4u/0.5u on vcp and NMOS sinks of 2 x 2.5u/2u, short so that the x outputs add little phase at 1 MHz. One CDTA is drawn (see Layout).
 
 z loads
-   ``zload`` and ``zload_q`` are copies of the CDTA's x- output path fed back to z, so their conductance follows the x outputs over process and temperature. ``zload_q`` has seven of the pair's and tail's 13 fingers at the same finger width.
+   ``zload`` and ``zload_q`` are copies of the CDTA's x- output path fed back to z, so their conductance follows the x outputs over process and temperature. ``zload`` has the x- path's devices as drawn in the CDTA, and ``zload_q`` has nine of the pair's and tail's 13 fingers at the same finger width, with its mirrors at 9/13 of the x- path's width.
 
 Bias core, trim DAC and bias tree
    A beta-multiplier constant-gm core sets every transconductance: M1 is 13 gm units at the pair's current per finger and M2 is 104 (K = 8), and its resistor is rppd (1u/36u) in series with rhigh (1u/22u), whose negative temperature coefficient offsets the fall of gm Rb with temperature. A cascode on M2 holds the core within 0.42% over supply (a one-off characterisation on the schematic, in the design notes), and a start-up branch drives the core out of its zero-current state and turns off once the core runs. The core sources ``iref`` for the input stages and ``idac`` for the DAC.
@@ -60,9 +62,9 @@ Trim
         - 17.5 us (7 periods)
 
 Model
-   ``khn_model`` (SystemVerilog, real numbers) is the filter's behavioural view. Each CDTA is its p and n current gains with their lags, a z node with its own conductance and capacitance, and its x+ and x- transconductances with their lags. The z loads are g/(1 + s tau) + s C, and C1 and C2 are the placed cap_cmim. The DAC law is (N + code)/D, and every block figure is interpolated over the tail current from block benches at codes 0, 27, 54, 90 and 127. The block benches (``model_cdta.sp``, ``model_cap.sp``, the z loads, the DAC and the bias chain) run at the same corner, supply and temperature as the transistor run that the model is compared with, and no parameter is fitted to the whole filter. The model steps exactly on a fixed 10 ns grid (the matrix exponential of the loop equations, with the input linear between steps), and its test gives the analytic f0 and Q of an ideal biquad within 0.1% and 0.3%. The parameters are read at time zero from the file named by ``+khn_params``.
+   ``khn_model`` (SystemVerilog, real numbers) is the filter's behavioural view. Each CDTA is its p and n current gains with their lags, a z node with its own conductance and capacitance, and its x+ and x- transconductances with their lags. The z loads are g/(1 + s tau) + s C, C1 and C2 are the integrators' z-node capacitances (the placed grounded and lead cap_cmim), and each lead capacitor adds its capacitance times its z node's rate to the input path that it feeds. The DAC law is (N + code)/D, and every block figure is interpolated over the tail current from block benches at codes 0, 27, 54, 90 and 127. The block benches (``model_cdta.sp``, ``model_cap.sp``, the z loads, the DAC and the bias chain) run at the same corner, supply and temperature as the transistor run that the model is compared with, and no parameter is fitted to the whole filter. The model steps exactly on a fixed 10 ns grid (the matrix exponential of the loop equations, with the input linear between steps), and its test gives the analytic f0 and Q of an ideal biquad within 0.1% and 0.3%. The parameters are read at time zero from the file named by ``+khn_params``.
 
-   The model reads f0 2.9 to 3.5% above the transistors (``model``), against the specification's 2%. The four CDTAs couple signal into each other through their shared bias lines, which lowers the filter's f0 by 3.1% at tt (a one-off run with a bias chain for each CDTA, in the design notes), and no block bench of one CDTA holds that coupling yet.
+   The model reads f0 1.55, 2.11 and 1.44% above the transistors at tt, slow and fast (``model``), against the specification's 2%, so the row is open at slow. The four CDTAs couple signal into each other through their shared bias lines (design notes), and no block bench of one CDTA holds that coupling yet.
 
 Pins
 ----
@@ -78,7 +80,7 @@ Pins
      - signal current into a regulated common-gate input at 0.30 to 0.36 V
    * - ``lp``, ``bp``, ``hp``
      - out
-     - inverted low-pass, band-pass and high-pass currents at unity passband gain, each into a common-gate input at 0.30 to 0.36 V
+     - inverted low-pass and high-pass currents at unity passband gain and the inverted band-pass current at 0.91 of the input at its peak (``q`` at tt, extracted view), each into a common-gate input at 0.30 to 0.36 V
    * - ``code6`` to ``code0``
      - in
      - trim code, CMOS levels, from ``sar``
@@ -168,111 +170,81 @@ Each figure names the bench that made it, and every bench runs at the corner's o
    * - f0 after the SAR trim (``trim``)
      - -5 to 5 %
      - extracted
-     - 0.49 (code 61)
-     - 1.39
-     - -0.43
+     - +0.43 (code 62)
+     - +1.41 (code 107)
+     - -1.04 (code 24)
    * - f0 over supply and temperature after the 27 C trim, min to max (``trim_pvt``)
      - 0.95 to 1.05 MHz
      - extracted
-     - 0.990 to 1.004
-     - 0.970 to 1.013
-     - 0.981 to 1.004
-   * -
-     -
-     - model (``make records``)
-     - 1.014 to 1.026
-     - 0.995 to 1.033
-     - 1.004 to 1.030
+     - 0.986 to 1.004
+     - 0.973 to 1.013
+     - 0.979 to 0.998
    * - f0 at code 0 (``codes``, 27 C)
      - at most 0.70 MHz, tt
      - extracted
-     - 0.591
-     - (0.468)
-     - (0.769)
-   * -
-     -
-     - model (``make records``)
-     - 0.608
-     - (0.486)
-     - (0.787)
+     - 0.590
+     - (0.469)
+     - (0.765)
    * - f0 at code 127 (``codes``, 27 C)
      - at least 1.30 MHz, tt
      - extracted
-     - 1.355
-     - (1.091)
-     - (1.735)
-   * -
-     -
-     - model (``make records``)
-     - 1.391
-     - (1.124)
-     - (1.778)
+     - 1.343
+     - (1.088)
+     - (1.704)
    * - largest step (``codes``, 27 C)
      - at most 1.5 %
      - extracted
-     - 1.38
-     - 1.43
+     - 1.34
+     - not measured (open, code 11)
      - 1.29
-   * -
-     -
-     - model (``make records``)
-     - 1.22
-     - 1.24
-     - 1.21
    * - untrimmed f0, code 54 (``codes``, 27 C)
      - 0.70 to 1.30 MHz
      - extracted
-     - 0.963
-     - 0.773
-     - 1.239
-   * -
-     -
-     - model (``make records``)
-     - 0.987
-     - 0.794
-     - 1.267
+     - 0.957
+     - 0.772
+     - 1.224
    * - Q after the trim, worst of -40 C, 27 C and 125 C (``q``)
      - 0.6363 to 0.7777
      - extracted
-     - 0.700
-     - 0.675
-     - 0.740
+     - 0.703
+     - 0.681
+     - 0.733
    * - Q across 30 mismatch samples (``q``)
      - 0.6363 to 0.7777
      - extracted
-     - 0.649 to 0.762
+     - 0.646 to 0.772
      -
      -
    * - low-pass THD, 100 kHz, 5 uA peak (``thd``)
      - at most 1 %
      - extracted
-     - 0.58
-     - 0.72
-     - 0.81
+     - 0.59
+     - 0.64
+     - 0.78
    * - supply current at code 64 (``supply``)
      - at most 0.9 mA, tt
      - extracted
-     - 0.575
-     - (0.358)
-     - (1.089)
+     - 0.581
+     -
+     -
    * - CDTA Iz/Ip bandwidth at 1.08 V (``cdta_ac``, ``signoff/cdta.toml``)
      - at least 30 MHz, slow
      - extracted CDTA alone
      -
-     - 42.9 (125 C), 45.6 (-40 C)
+     - 39.6 (125 C), 41.7 (-40 C)
      -
    * - model f0 against transistor f0, worst of codes 0, 54, 127 and the SAR's code (``model``)
      - -2 to 2 %
      - model and extracted
-     - +2.89 (open)
-     - +3.46 (open)
-     - +2.95 (open)
+     - +1.55
+     - +2.11 (open)
+     - +1.44
    * - smallest phase margin of the local loops (``stability``)
      - at least 60 deg
      - extracted
-     - 68.9
-     - 70.7
-     - 66.6
+     - 65.1
+     - 65.4
+     - 66.5
    * - start-up settling (``startup``, ramps of 1 us and 1 ms)
      - at most 20 us
      - extracted
@@ -288,7 +260,7 @@ Each figure names the bench that made it, and every bench runs at the corner's o
    * - SAR bench around the model, failed checks (``sar_bench``)
      - 0
      - RTL and model
-     - 0 (137 searches, 2495 checks)
+     - 0
      -
      -
    * - SAR outputs unknown after reset (``sar_reset``)
@@ -318,37 +290,55 @@ Each figure names the bench that made it, and every bench runs at the corner's o
    * - smallest Vds - Vdsat after the trim (``trim_pvt``, own row)
      - at least 50 mV
      - extracted
-     - 63.1
-     - 39.8 (open)
+     - 63.2
+     - 49.6 (open)
      - 53.8
    * - summer gain after the trim (``trim_pvt``, own row)
      - 0.99 to 1.01
      - extracted
-     - 0.999
-     - 1.007
-     - 0.989 (open)
+     - 0.992
+     - 1.008
+     - 0.976 (open)
    * - low-pass stop band from 10 to 100 MHz (``q``, own row)
      - at most -36 dB
      - extracted
-     - -40.6
-     - -40.0
-     - -41.0
+     - -37.2
+     - -36.1
+     - -37.8
+   * - band-pass peak frequency over supply and temperature after the 27 C trim (``trim_pvt``, own row)
+     - 0.95 to 1.05 MHz
+     - extracted
+     - 0.994 to 1.010
+     - 0.974 to 1.011
+     - 0.997 to 1.015
+   * - band-pass Q, peak frequency over the -3 dB bandwidth, worst of -40 C, the corner's temperature and 125 C (``q``, own row)
+     - 0.6363 to 0.7777
+     - extracted
+     - 0.694
+     - 0.678
+     - 0.718
+   * - band-pass Q across 30 mismatch samples (``q``, own row)
+     - 0.6363 to 0.7777
+     - extracted
+     - 0.638 to 0.766
+     -
+     -
    * - f0 across 30 mismatch samples after their own trim (``q``, own row)
      - -5 to 5 %
      - extracted
-     - -5.18 to +3.27 (open, one sample out)
+     - -3.97 to +2.72
      -
      -
    * - dynamic range at 5 uA peak, from ``.noise`` (``noise``, stretch)
      - at least 60 dB
      - extracted
-     - 38.0
-     - 39.1
-     - 36.3
+     - 38.3
+     - 39.3
+     - 36.7
 
 Figures in brackets are printed at a corner at which the row is not judged. The slack corners of ``flow`` are the kit's slow and fast Liberty of the standard cells, each timed alone on the routed ``sar``. The noise figure is an estimate from ``.noise`` of the filter alone, whose source and load resistors are noiseless; ngspice has no periodic noise analysis.
 
-The model's records over all 128 codes and over the supply and temperature grid at each corner, too long for the sign-off, are in the records from the model (``make records``). Every model figure there reads high by about the amount that ``model`` prints. The records were made before the model kept each code's transition matrix and before the tester sampled on the model's own grid; neither changes the model's equations, and ``model`` at tt printed the same figures to the printed digits before and after both changes.
+The model's records over all 128 codes and over the supply and temperature grid at each corner, too long for the sign-off, are in the records from the model (``make records``). They were made for the first output mirrors (6u/1u loads, 1u/4u sinks), without the lead capacitors and with the damping ratio at 7/13, and have not been made again for the present circuit, so none of their figures describes it.
 
 Curves
 ------

@@ -109,10 +109,10 @@ z source
    z's DC current is supplied by XMZO on the line vzo, which must equal the p common gate's bias exactly, or the integrators settle with offsets that the x outputs carry as DC into the next stage. A vzo line built from the trimmed reference's NMOS copy and narrow devices was 16% high at ss, -40 C; a copy of the input-stage bias branch into an NMOS mirror was still 8.5% high at ss, -40 C, 1.08 V and 24% high at ff, -40 C, 1.32 V, because the mirror's output sat at vzo (0.55 to 0.87 V) and its diode at 0.3 V, and the drain-induced threshold shift of a 4 um NMOS in weak inversion is that large (one-off operating points). With 24% the LP output carried -4.6 uA of DC and THD was 8.4% at fast. The mirror output now has a cascode whose gate is a second diode stacked on the mirror's diode, so it copies at the diode's Vds (within 0.7% at ff, -40 C, 1.32 V). XMZO is 18 fingers (108u/3u) for a low Vsg, so that the cascode keeps its margin at ss, 125 C.
 
 Transconductor z loads
-   The first z loads were five-transistor OTAs (a diode-connected pair half over a PMOS mirror). Their conductance carries the pair's output conductance with the opposite sign to the CDTA's x outputs (gm + gds against gm (1 - gds/gm_P)), and was 5 to 9% above the CDTA's transconductance, more so when hot (``cdta_ac``). f0 then moved by 5.8% over temperature at tt after the trim (``trim_pvt``). The z loads are now the CDTA's own xn output path fed back to z (pair, PMOS diodes, one direct PMOS copy and one cascoded copy through an NMOS mirror), so their conductance follows the x outputs' over temperature and f0 stays within 1.3% at tt. Built with the CDTA's 60u/1u loads and 10u/4u mirrors, this loop oscillated at 27 MHz at ff, -40 C, 1.32 V once the summer's z offset was gone (one-off power-up transient); with 0.5 um PMOS and 2 um NMOS mirror devices it is stable there and ``stability`` gives 73 and 75 degrees at tt. At 20u PMOS devices the z loads' pair had 9 mV of margin at ss, 125 C; at 32u (eight fingers) it has 41 mV.
+   The first z loads were five-transistor OTAs (a diode-connected pair half over a PMOS mirror). Their conductance carries the pair's output conductance with the opposite sign to the CDTA's x outputs (gm + gds against gm (1 - gds/gm_P)), and was 5 to 9% above the CDTA's transconductance, more so when hot (``cdta_ac``). f0 then moved by 5.8% over temperature at tt after the trim (``trim_pvt``). The z loads are now the CDTA's own xn output path fed back to z (pair, PMOS diodes, one direct PMOS copy and one cascoded copy through an NMOS mirror), so their conductance follows the x outputs' over temperature and f0 stays within 1.3% at tt. Built with the CDTA's first 60u/1u loads and 10u/4u mirrors, this loop oscillated at 27 MHz at ff, -40 C, 1.32 V once the summer's z offset was gone (one-off power-up transient); with 0.5 um PMOS and 2 um NMOS mirror devices it is stable there. At 20u PMOS devices the z loads' pair had 9 mV of margin at ss, 125 C, and at 32u (eight fingers) 41 mV. The z loads now use the CDTA's present output devices (10 x 6u/0.5u loads, 2 x 2.5u/2u sinks), and the zload's loop keeps 62 degrees at ff, -40 C, 1.32 V (a one-off run of ``stability`` at that point).
 
 Margin row at slow
-   ``trim_pvt`` finds the smallest margin at ss, 125 C, 1.08 V in the summer's z load, whose pair drain sits at vdd less the Vsg of its PMOS diode XP1D while its source sits at z less the pair's Vgs. Three attempts are recorded, each on the pair of the z load with 0.5 um PMOS devices: 20 um PMOS devices gave 9 mV; 32 um (eight fingers) gave 41 mV on the schematic and 39.7 mV with the extracted CDTA; 48 um (twelve fingers) gave 43.7 mV and moved the summer figure at slow from 1.005 to 0.996 (one-off ``trim_pvt`` at slow with the z load's lines edited). A wider diode lowers its Vsg by only a few millivolts in moderate inversion. The remaining way is a lower z, which the pair's Vgs and the tail's Vds set (the budget above), or the pair in an isolated well; the row stays open at 32 um with the figure of the README.
+   ``trim_pvt`` finds the smallest margin at ss, 125 C, 1.08 V in the summer's z load, whose pair drain sits at vdd less the Vsg of its PMOS diode XP1D while its source sits at z less the pair's Vgs. Three attempts are recorded, each on the pair of the z load with 0.5 um PMOS devices: 20 um PMOS devices gave 9 mV; 32 um (eight fingers) gave 41 mV on the schematic and 39.7 mV with the extracted CDTA; 48 um (twelve fingers) gave 43.7 mV and moved the summer figure at slow from 1.005 to 0.996 (one-off ``trim_pvt`` at slow with the z load's lines edited). A wider diode lowers its Vsg by only a few millivolts in moderate inversion. With the z loads' diodes now 10 x 6u/0.5u, the CDTA's own loads (attempt 3 of the band-pass entry), the z loads' pairs keep more than 50 mV there, and the smallest margin at slow is 49.6 mV in the bias tree's vref replica sources XMV1, XMV3 and XMV24 at ss, 125 C, 1.08 V (``trim_pvt`` at slow, extracted CDTA, and a one-off operating point for the device). The row stays open with that figure.
 
 n-input mirror
    The n input reaches p through the PMOS mirror XMQD/XMQO and the cascode XMQC. Its gate capacitance puts a pole into the n path, which the summer figure below reads as excess phase: 1.125 at tt with L = 2 um and 0.983 at L = 1 um (first z loads). The cascode's bulk is tied to its own source (a separate n-well), which lowers its Vgs so that XMQO copies closer to XMQD's Vds. The mirror is now 15 fingers of 2.8u/0.5u (42 um of width), sized by the summer figure below.
@@ -173,19 +173,24 @@ Summer gain
         - 1.013
         - 0.995
         - ``trim_pvt``, extracted
-      * - n mirror 42u/0.5u, drawn and extracted (final)
+      * - n mirror 42u/0.5u, drawn and extracted
         - 0.999
         - 1.007
         - 0.989
         - ``trim_pvt``, extracted
+      * - the same with short output mirrors and lead capacitors (present circuit)
+        - 0.992
+        - 1.008
+        - 0.976
+        - ``trim_pvt``, extracted
 
-   The drawn wiring of the first layout added about 0.02 at every corner, and drawing the 38.4 um mirror moved the figure 0.003 lower than the edited netlist had given. The figure spreads 0.018 from slow to fast for any mirror width, so the window of 0.02 leaves about 0.001 at each end. Drawn, the figure moved 0.0007 per um from 38.4 to 42 um and 0.002 per um from 42 to 45 um, because each width redraws the mirror's wiring, so the drawn runs scatter by a few thousandths about the trend of the edited ones. The final 42 um misses the row at fast by 0.001, and 45 um misses it at slow by 0.003. The row stays open at 42 um; the trimmed f0 rows, which the figure moves, are met at every corner (0.970 to 1.013 MHz). Shorter than 0.5 um is out of the sizing rule for gain mirrors. With the figure at 1.05, the trimmed f0 was 2.6% high at tt and the f0 spread across mismatch reached +5.2% (``q`` at tt, 30 samples, extracted).
+   The drawn wiring of the first layout added about 0.02 at every corner, and drawing the 38.4 um mirror moved the figure 0.003 lower than the edited netlist had given. The figure spreads 0.018 from slow to fast for any mirror width, so the window of 0.02 leaves about 0.001 at each end. Drawn, the figure moved 0.0007 per um from 38.4 to 42 um and 0.002 per um from 42 to 45 um, because each width redraws the mirror's wiring, so the drawn runs scatter by a few thousandths about the trend of the edited ones. The 42 um mirror missed the row at fast by 0.001, and 45 um missed it at slow by 0.003. With the short output mirrors and the lead capacitors (band-pass entry) the spread from slow to fast is 0.032, the lead capacitors' sizes hold tt and slow inside the window, and fast reads 0.976. The row stays open with that figure; the trimmed f0 rows, which the figure moves, are met at every corner (0.974 to 1.014 MHz). Shorter than 0.5 um is out of the sizing rule for gain mirrors. With the figure at 1.05, the trimmed f0 was 2.6% high at tt and the f0 spread across mismatch reached +5.2% (``q`` at tt, 30 samples, extracted).
 
 f0 across mismatch
-   The own row holds f0 within 5% across 30 samples at tt, each after its own trim and over -40 to 125 C. The redesigned schematic with a 60u/1u n mirror gave -2.1 to +3.1%. With the extracted CDTA the summer figure of 1.05 moved every sample up by about 2.6%, to +0.9 to +5.2% (three samples out). With the 42u/0.5u n mirror the centre is back (-0.58% at tt without mismatch), but the spread widened from 1.24% to 2.04% sigma, to -5.18 to +3.27% with one sample out (``q`` at tt, 30 samples, extracted), because the summer figure follows the n mirror's ratio and the smaller, shorter mirror matches worse (21 um2 a side against 60 um2). The row stays open with that figure. A larger mirror at the same pole needs the pole moved by other means (a shorter cascode path or a lower gate capacitance per gm), which is not tried.
+   The own row holds f0 within 5% across 30 samples at tt, each after its own trim and over -40 to 125 C. The redesigned schematic with a 60u/1u n mirror gave -2.1 to +3.1%. With the extracted CDTA the summer figure of 1.05 moved every sample up by about 2.6%, to +0.9 to +5.2% (three samples out). With the 42u/0.5u n mirror the centre is back (-0.58% at tt without mismatch), but the spread widened from 1.24% to 2.04% sigma, to -5.18 to +3.27% with one sample out (``q`` at tt, 30 samples, extracted), because the summer figure follows the n mirror's ratio and the smaller, shorter mirror matches worse (21 um2 a side against 60 um2). With the short output mirrors and the lead capacitors of the band-pass entry the 30 samples read -3.97 to +2.72% (``q`` at tt, extracted CDTA), and the row is met.
 
 Trim DAC offset
-   The step row reads f0 between neighbouring codes. At slow and 27 C the pair runs near weak inversion at code 0 and f0 follows the current with an exponent of about 0.8, so the first step was 1.54% with a fixed part of 52 units (``codes`` at slow). The fixed part is now 54 units of 106, estimated to give at most 1.49% there and to move the untrimmed f0 at fast from 1.272 to about 1.285 MHz. On the final design the largest step is 1.38, 1.43 and 1.29% at tt, slow and fast, and the untrimmed f0 is 0.963, 0.773 and 1.239 MHz (``codes``, extracted CDTA). The tester's threshold follows the fixed part: 1 - 0.6/(54 + 54).
+   The step row reads f0 between neighbouring codes. At slow and 27 C the pair runs near weak inversion at code 0 and f0 follows the current with an exponent of about 0.8, so the first step was 1.54% with a fixed part of 52 units (``codes`` at slow). The fixed part is now 54 units of 106, estimated to give at most 1.49% there and to move the untrimmed f0 at fast from 1.272 to about 1.285 MHz. On the present design the largest step is 1.34 and 1.29% at tt and fast, and the untrimmed f0 is 0.957, 0.772 and 1.224 MHz at tt, slow and fast (``codes``, extracted CDTA); at slow the step is not measured (next entry). The tester's threshold follows the fixed part: 1 - 0.6/(54 + 54).
 
 Stability bench above 300 MHz
    The series injection at the booster's gate showed the n-input loop's gain rising above one again past 800 MHz, where the gate capacitance carries the injection straight back to the node (``stability``). The sweep ends at 300 MHz, five times the highest crossover (55 MHz), where every loop gain is below 0.5.
@@ -197,7 +202,7 @@ SAR transient at slow
    The SAR transient on the extracted CDTA at slow stopped at time zero with too many analog and event-driven alternations (``trim`` at slow). Source stepping failed on each alternation, and ngspice's own transient fallback left the integrators latched (z3 at 0.08 V, z4 at 0.05 V) with charge on the tester's rectified sums, so the comparison changed its logic value from one alternation to the next. The SAR transient now takes the 40 us pseudo-transient of the other filter benches, the tester's sums are held at zero by a switch until the first window opens, and the comparison has 1 uV of offset, 1e-5 of the sums at a decision, so that it is low while both sums are zero. The run then trims to code 106 at slow (``trim`` at slow, extracted CDTA).
 
 Stability bench loads and operating point
-   ``stability`` loaded the x outputs of its four CDTAs with 5 kOhm to the bench level. With every x output into a next-stage CDTA input instead, source stepping found no operating point for the z load's loop break at slow (ss, -40 C, 1.08 V), as it had not on the schematic at that crossing (``stability`` at slow and at the crossing slow_cold). The loop break is a 0 V series source at a gate, so the deck now takes the filter benches' 40 us pseudo-transient; the margins are 68.9, 70.7 and 66.6 degrees at tt, slow and fast (extracted CDTA) and 70.0 degrees at the crossing (schematic). An own helper gives each group of three outputs its own next-stage bias chain.
+   ``stability`` loaded the x outputs of its four CDTAs with 5 kOhm to the bench level. With every x output into a next-stage CDTA input instead, source stepping found no operating point for the z load's loop break at slow (ss, -40 C, 1.08 V), as it had not on the schematic at that crossing (``stability`` at slow and at the crossing slow_cold). The loop break is a 0 V series source at a gate, so the deck now takes the filter benches' 40 us pseudo-transient; the margins are 65.1, 65.4 and 66.5 degrees at tt, slow and fast with the present output mirrors (extracted CDTA); the crossing read 70.0 degrees with the first output mirrors (schematic). An own helper gives each group of three outputs its own next-stage bias chain.
 
 Loop breaks in the extracted CDTA
    ``stability`` found the booster that senses each CDTA input by its schematic name, which the extracted netlist does not keep, and the extraction adds shorted dummies with their gates on p and n. The loop is now broken at every device line from the input to the booster's output (gp or gn), which are the booster's fingers in either orientation, and any other gate on the input, apart from shorted dummies, fails the bench.
@@ -256,13 +261,20 @@ Input stage cut off when cold
 Damping ratio by finger width
    A zload_q scaled to 0.6 of the zload's device widths gave Q from 0.670 to 0.790 over the corners, because narrow fingers shift Vt with process. zload_q's pair and tail are seven of the zload's 13 fingers at the same finger width, and its own mirrors are internal ratios of 1.
 
-Band-pass peak and band-pass Q (open)
-   The rows ``bp_peak`` and ``bp_q`` read the band-pass output, which the low-pass 90 degree figures do not see. On the present circuit the band-pass peak lies at 1.345, 1.327 and 1.382 MHz at tt, slow and fast after the 27 C trim (``trim_pvt``, extracted CDTA) and the band-pass Q, peak frequency over the -3 dB bandwidth, is 0.610, 0.583 and 0.643 at tt, slow and fast and 0.572 to 0.634 across 30 samples at tt (``q``, extracted CDTA). The cause is excess phase: each CDTA's x outputs lag 4.5 degrees at 1 MHz (an equivalent pole of 12.6 MHz in ``cdta_ac`` at tt), of which the PMOS load nodes d1 and d2 give 2.8 degrees and the NMOS mirror nodes g1 and g2 2.1 degrees (one-off AC runs of the ``cdta_ac`` deck with node phases printed). The damping ratio 7/13 gives Q = 0.54 in the ideal loop, and the lags lift only the low-pass reading to 0.70.
+Band-pass peak and band-pass Q
+   The rows ``bp_peak`` and ``bp_q`` read the band-pass output, which the low-pass 90 degree figures do not see. With the first output mirrors (PMOS loads 10 x 6u/1u, NMOS sinks 10 x 1u/4u) and no lead capacitors, the band-pass peak lay at 1.345, 1.327 and 1.382 MHz at tt, slow and fast after the 27 C trim (``trim_pvt``, extracted CDTA) and the band-pass Q, peak frequency over the -3 dB bandwidth, was 0.610, 0.583 and 0.643 at tt, slow and fast and 0.572 to 0.634 across 30 samples at tt (``q``, extracted CDTA). The cause was excess phase: each CDTA's x outputs lagged 4.5 degrees at 1 MHz (an equivalent pole of 12.6 MHz in ``cdta_ac`` at tt), of which the PMOS load nodes d1 and d2 gave 2.8 degrees and the NMOS mirror nodes g1 and g2 2.1 degrees (one-off AC runs of the ``cdta_ac`` deck with node phases printed). The damping ratio was then 7/13, which gives Q = 0.54 in the ideal loop, and the lags lifted only the low-pass reading to 0.70. Three attempts are recorded.
 
-   Attempt 1, not kept. Shorter output mirrors (PMOS loads 5 x 6u/0.5u, cascodes 5 x 3u/0.5u, NMOS mirrors 2 x 2.5u/2u), the pair and core unit at 0.8u/2u, the z loads with the CDTA's output devices, zload_q at 11 pair fingers on 7/13 of the current, C1 and C2 at 111 um square, and a 23 um cap_cmim from each CDTA's z to its x+ for phase lead, which the trim holds at cff/C1 of f0. The x-output lag fell to 1.44 degrees (40 MHz, a one-off run of the ``cdta_ac`` deck on the schematic). With the CDTA drawn and extracted (DRC and LVS clean, ``cdta_bandwidth`` 61.5 MHz at slow, 125 C), ``trim_pvt`` gave a band-pass peak of 1.055, 1.059 and 1.049 MHz at tt, slow and fast, and ``q`` gave a band-pass Q of 0.699, 0.683 and 0.722 and a low-pass Q of 0.733, 0.736 and 0.751. The same runs moved ``vds_margin`` at fast from 53.8 to 41.1 mV and ``summer_gain`` at slow from 1.007 to 1.024, and the mismatch, THD, code, start-up and stability benches were not run on it, so the attempt was not kept. On the schematic, 30 samples with a 21 um feed-forward capacitor in each of the four CDTAs gave a low-pass Q of 0.694 to 0.778 (sigma 0.019), and with 26 um capacitors on the two integrators alone 0.625 to 0.796 (sigma 0.036); NMOS mirrors of 2.5u/1u gave a sigma of 0.036 as well (one-off mismatch runs of the ``q`` search). The way on is the same attempt with the peak brought 1% lower and the margin at fast restored, then the benches not yet run.
+   Attempt 1, not kept. Shorter output mirrors (PMOS loads 5 x 6u/0.5u, cascodes 5 x 3u/0.5u, NMOS mirrors 2 x 2.5u/2u), the pair and core unit at 0.8u/2u, the z loads with the CDTA's output devices, zload_q at 11 pair fingers on 7/13 of the current, C1 and C2 at 111 um square, and a 23 um cap_cmim from each CDTA's z to its x+. With the CDTA drawn and extracted, ``trim_pvt`` gave a band-pass peak of 1.055, 1.059 and 1.049 MHz at tt, slow and fast and ``q`` a band-pass Q of 0.699, 0.683 and 0.722, but ``vds_margin`` at fast fell from 53.8 to 41.1 mV and ``summer_gain`` at slow rose from 1.007 to 1.024, and the other benches were not run on it.
+
+   Attempt 2, not kept. Lead capacitors alone on the first CDTA (one-off AC runs of the whole filter at code 61, extracted CDTA, figures over the frequency at which ``|HP|`` = 0.9944 ``|LP|``). A 28 um capacitor from each integrator's z node into the next p or n input lowered the low-pass Q from 0.699 to 0.625 and left the band-pass peak at 1.34 times the trim point. A capacitor from X2's z node into the summer's n input leads the damping path: at 60 um it brought the peak to 1.04 times the trim point, but the low-pass 90 degree point fell to 0.91 times. No combination closed the gap of about 11% between them, because the lag of X2's x+ and X4's x- outputs (about 8.5 degrees at 1 MHz) lies outside the loop, where it moves the low-pass phase, and a capacitor from z cannot lead an x- output, whose current has the opposite sign.
+
+   Attempt 3, the present circuit. The output mirrors are short: PMOS loads 10 x 6u/0.5u (0.5 um for a fast d1 and d2 at the same width and Vsg as before), NMOS sinks 2 x 2.5u/2u, cascodes unchanged. ``zload`` is the new x- path device for device and ``zload_q`` the same at 9/13 of its width, and the vcp replica's load is 5 x 6u/0.5u. Three lead capacitors (``xlead1`` 40 um square from X2's z node into X4's p input, ``xlead2`` 44 um from X4's z node into the summer's n input, ``xlead3`` 36.2 um from X2's z node into the summer's n input) cancel the remaining lag, and C1 and C2 are smaller by the same area. zload_q is 9 of the 13 fingers (9/13 gives Q = 0.69 in the ideal loop). The capacitor sizes were set in one-off AC runs like those of attempt 2 on the extracted CDTA, for the band-pass peak and the low-pass 90 degree point at the trim point, Q near 0.71 and the summer figure within its row at tt and slow. With the CDTA drawn and extracted, ``trim_pvt`` gives a band-pass peak of 0.994 to 1.010, 0.974 to 1.011 and 0.997 to 1.015 MHz over its nine points and ``q`` a band-pass Q of 0.694, 0.678 and 0.718 at tt, slow and fast and 0.638 to 0.766 across 30 samples at tt, with the low-pass Q at 0.646 to 0.772 there (extracted CDTA, the whole sign-off run of the commit that made this circuit). A first cut with the loads at 5 x 6u/0.5u and the cascodes at 5 x 3u/0.5u held the same response, but the narrower loads took more Vsg, the damping stage's pairs kept 21.5 mV at ss, 125 C, 1.08 V, f0 fell to 0.949 MHz there, and the smaller cascodes left the vcp generator's XMP0 at 29 mV at ss, -40 C, 1.08 V (one-off ``trim_pvt`` at slow and operating points). With ``xlead1`` and ``xlead2`` at 41 um and ``xlead3`` at 37.5 um, 30 samples at tt gave a low-pass Q of 0.652 to 0.780, one sample above 0.7777 (``q`` at tt, extracted CDTA); a larger ``xlead2`` adds damping without moving f0, and the sizes above lower Q by about 0.006 at tt. The low-pass stop band at slow sits within 0.1 dB of its -36 dB limit, at 10 MHz at -40 C, and falls as Q is lowered: the lead into X4's p input gives the low-pass response a zero near 8 f0, and a smaller one widens the summer figure's spread from tt to slow past its window (one-off runs); the cause of a shelf near 15 MHz at slow, -40 C was not isolated.
 
 Pseudo-transient step at the slow corner
-   With the circuits tried in attempt 1, at ss, -40 C, 1.08 V and code 99 to 117, the 40 us pseudo-transient stopped on "timestep too small" with its 200 ns step and settled with 50, 100 and 400 ns; the bench then fell back to source stepping and ngspice's own transient, which left the filter latched (low-pass gain near zero, one-off runs of the ``trim_pvt`` points). A retry of the pseudo-transient at 100 ns before the fallback is the fix; it was written with attempt 1 and is not in the benches, because the present circuit has not shown the stop.
+   With the short output mirrors, at ss, -40 C, 1.32 V and code 103, the 40 us pseudo-transient stopped on "timestep too small" with its 200 ns step and settled with 50, 100 and 400 ns (one-off operating points); the bench then fell back to source stepping and ngspice's own transient, which left the filter latched (low-pass gain near zero at DC). Every filter bench now tries the pseudo-transient again at 100 ns and then at 400 ns before the homotopies.
+
+``codes`` operating point at slow (open)
+   In the whole sign-off run of the present circuit, the ``codes`` deck at slow (27 C, 1.08 V) found no operating point at code 11: source stepping failed, and the 40 us pseudo-transient that the deck takes as its fallback stopped on "timestep too small" with a 200 ns step, and with 100 ns in a one-off run of codes 10 to 12. The deck then went on with the next code and wrote a meaningless f0 for code 11, so the step row at slow read 4.9e6% instead of failing as unmeasured. Both are open: the operating point at that code, and the deck's check that an analysis ran before it reads f0.
 
 ``codes`` time-out
    In one whole ``signoff run`` the ``codes`` deck at slow stopped at its 30-minute time-out after 116 of its 128 codes, while every bench of that run took about 1.7 times as long as in the run before it (tt alone took 28 minutes). Its time-out is now 60 minutes, and the next whole run finished it. The deck's length, one operating point by source stepping for each code, is the cause; starting each code from the previous code's solution is not built.
@@ -293,7 +305,7 @@ Model agreement (open)
         - +3.46%
         - +2.95%
 
-   Each figure is the worst of the four codes from ``model`` at that corner (extracted CDTA). A slow pole and zero pair lowers the transconductance by 1.4% between 10 kHz and 1 MHz, so gains read at 10 kHz overstated it. At the SAR's code the model reads +2.26, +1.75 and +2.29% high. The measured block responses put into the same loop equations without any fit give 0.981 MHz at tt and code 54 against 0.963 MHz on transistors (a one-off calculation from the block benches' data), so about 1.9% comes from an effect that no block bench holds. The coupling through vref is estimated at +0.4% in the wrong direction, and loading the x outputs with n inputs changed nothing. A one-off AC run at tt and code 54 of a copy of the top level in which each CDTA and its z load have their own bias core, DAC and bias tree (not kept in the project) gives f0 = 0.993 MHz and Q = 0.692, against 0.963 MHz and 0.700 with the shared bias lines, and the model's 0.987 MHz lies 0.6% below it. The miss is therefore the signal that the CDTAs couple into each other through the shared bias lines (vref, vcp, vlg and vzo), which lowers f0 by 3.1%, and which no block bench of one CDTA holds. A block bench of that coupling (each line's impedance and each CDTA's injection into it) is the way to the row; it is not built, and the row stays open with these figures.
+   Each figure is the worst of the four codes from ``model`` at that corner (extracted CDTA). A slow pole and zero pair lowers the transconductance by 1.4% between 10 kHz and 1 MHz, so gains read at 10 kHz overstated it. At the SAR's code the model reads +2.26, +1.75 and +2.29% high. The measured block responses put into the same loop equations without any fit give 0.981 MHz at tt and code 54 against 0.963 MHz on transistors (a one-off calculation from the block benches' data), so about 1.9% comes from an effect that no block bench holds. The coupling through vref is estimated at +0.4% in the wrong direction, and loading the x outputs with n inputs changed nothing. A one-off AC run at tt and code 54 of a copy of the top level in which each CDTA and its z load have their own bias core, DAC and bias tree (not kept in the project) gives f0 = 0.993 MHz and Q = 0.692, against 0.963 MHz and 0.700 with the shared bias lines, and the model's 0.987 MHz lies 0.6% below it. The miss is therefore the signal that the CDTAs couple into each other through the shared bias lines (vref, vcp, vlg and vzo), which lowers f0 by 3.1%, and which no block bench of one CDTA holds. A block bench of that coupling (each line's impedance and each CDTA's injection into it) is the way to the row; it is not built. The figures above are of the first output mirrors. With the short output mirrors and the lead capacitors of the band-pass entry, which the model carries, the worst errors are 1.55, 2.11 and 1.44% at tt, slow and fast (``model``, extracted CDTA), and the row stays open at slow.
 
 z loads with negative susceptance
    The z load's conductance lags its own transconductor, so at 1 MHz the load reads as -411 fF rather than a capacitance (``model_cdta.sp`` at tt). Lumped into the summer's z node this gave the node -11 fF, and the model's integration diverged. The loads are now modelled as g/(1 + s tau) + s C.

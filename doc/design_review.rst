@@ -98,7 +98,7 @@ Two smaller changes follow from it. The n input runs at 24 uA like the p input, 
 Review of the first circuit
 ---------------------------
 
-The first whole circuit met its rows at tt only. An outside reader characterised it at the corners and across mismatch (cases C1 to C9), and a second reader checked the redesign rules against the 1.08 V stack (cases D1 to D5). The redesign answers each case as the table says. Figures are from the redesigned schematic unless they say extracted; the README's results table gives every row at tt, slow and fast, and the design notes give the runs behind each change.
+The first whole circuit met its rows at tt only. An outside reader characterised it at the corners and across mismatch (cases C1 to C9, and C10 later on the band-pass output), and a second reader checked the redesign rules against the 1.08 V stack (cases D1 to D5). The redesign answers each case as the table says. Figures are from the redesigned schematic unless they say extracted; the README's results table gives every row at tt, slow and fast, and the design notes give the runs behind each change.
 
 .. list-table::
    :header-rows: 1
@@ -112,7 +112,7 @@ The first whole circuit met its rows at tt only. An outside reader characterised
    * - C1
      - serious
      - tt, code 56 after the 27 C trim: f0 0.935, 0.998 and 1.057 MHz at 1.08, 1.2 and 1.32 V, because the uncascoded 0.2 um PMOS load copies copied 1.14 to 1.23 at the next stage's input level.
-     - Every PMOS load copy of the x outputs has an output cascode on vcp, whose replica puts the copy at its diode's Vds, and the loads are 6u/1u fingers. XMZO and the z loads' direct PMOS copy sit above z, where no cascode fits at 1.08 V (voltage budget in the design notes); the z loads are copies of the x-output path, so their error follows the outputs'. After the trim f0 stays within 0.970 to 1.013 MHz over supply and temperature at every corner (``trim_pvt``, extracted CDTA).
+     - Every PMOS load copy of the x outputs has an output cascode on vcp, whose replica puts the copy at its diode's Vds, and the loads are 6u/0.5u fingers. XMZO and the z loads' direct PMOS copy sit above z, where no cascode fits at 1.08 V (voltage budget in the design notes); the z loads are copies of the x-output path, so their error follows the outputs'. After the trim f0 stays within 0.974 to 1.014 MHz over supply and temperature at every corner (``trim_pvt``, extracted CDTA).
      - Rows ``f0_trimmed_low``, ``f0_trimmed_high`` and ``q_corners``.
    * - C2
      - serious
@@ -122,17 +122,17 @@ The first whole circuit met its rows at tt only. An outside reader characterised
    * - C3
      - serious
      - ss, 125 C, 1.08 V, code 125: the PMOS cascode above z 158 to 212 mV out of saturation, Rz 0.05 MOhm, THD 2.90%, Q 0.895, f0 0.661 MHz.
-     - The stack was budgeted first (design notes). One PMOS device sits above z, the tail's Vds is its diode's Vgs, the input level is a booster's Vgs, and the margin figure skips only the DAC's switched-off bits, the start-up branch and the bench's next stage. The smallest margin is the z loads' pair at ss, 125 C.
+     - The stack was budgeted first (design notes). One PMOS device sits above z, the tail's Vds is its diode's Vgs, the input level is a booster's Vgs, and the margin figure skips only the DAC's switched-off bits, the start-up branch and the bench's next stage. The smallest margin is 49.6 mV, in the bias tree's vref replica sources at ss, 125 C.
      - Own row ``vds_margin``; rows ``thd``, ``q_corners`` and ``f0_trimmed_low``.
    * - C4
      - serious
      - 27 C, 1.2 V: the summer's gain k was 0.880, 0.936 and 1.001 at slow, tt and fast, and the tester's threshold of 0.94 had been fitted to tt.
-     - The threshold is derived, 1 - 0.6/(54 + 54), the half step at the reset code. The z loads are the CDTA's own xn output path fed back to z, so g1/gL1 holds over temperature. The figure k follows the excess phase of the n path, which the n mirror's pole sets; with that mirror at 42u/0.5u it reads 0.999, 1.007 and 0.989 at tt, slow and fast (``trim_pvt``, extracted), one thousandth short at fast after seven recorded attempts (design notes). The trimmed f0 rows are met.
+     - The threshold is derived, 1 - 0.6/(54 + 54), the half step at the reset code. The z loads are the CDTA's own xn output path fed back to z, so g1/gL1 holds over temperature. The figure k follows the excess phase of the n path and of the x outputs; with the present output mirrors and lead capacitors it reads 0.992, 1.008 and 0.976 at tt, slow and fast (``trim_pvt``, extracted), short at fast (design notes). The trimmed f0 rows are met.
      - Own row ``summer_gain`` (listed in ``signoff/pending``).
    * - C5
      - serious
      - tt, 30 samples: trimmed f0 sigma 3.5%, Q sigma 8.4%, from gain mirrors at gm/Id 19 to 20 with 0.6 to 2.6 um2.
-     - PMOS loads 60 um2 each, x-output sinks 40 um2, the pair 47 um2 a side, L of at least 0.5 um everywhere, and the damping ratio a ratio of unit fingers (7/13). The n mirror is 21 um2 a side at 0.5 um, short for the summer figure, and the f0 spread widened with it from 1.24% to 2.04% sigma (not analysed device by device). Q stays within 0.649 to 0.762 and f0 within -5.18 to +3.27% across 30 samples (``q``, extracted), one sample out of the f0 row.
+     - PMOS loads 30 um2 each, x-output sinks 10 um2, the pair 47 um2 a side, L of at least 0.5 um everywhere, and the damping ratio a ratio of unit fingers (9/13). The n mirror is 21 um2 a side at 0.5 um, short for the summer figure, and the f0 spread widened with it from 1.24% to 2.04% sigma (not analysed device by device). Q stays within 0.649 to 0.762 and f0 within -5.18 to +3.27% across 30 samples (``q``, extracted), one sample out of the f0 row.
      - Rows ``q_mismatch`` and ``f0_mismatch``.
    * - C6
      - serious
@@ -147,13 +147,18 @@ The first whole circuit met its rows at tt only. An outside reader characterised
    * - C8
      - moderate (stretch)
      - tt: 66 nA rms, 34.5 dB.
-     - The redesign did not target noise. It integrates 44.5 nA rms, 38.0 dB, at tt (``noise``, extracted CDTA), and the bias noise that each CDTA copies into its signal nodes leads the ranking in the design notes.
+     - The redesign did not target noise. It integrates 42.8 nA rms, 38.3 dB, at tt (``noise``, extracted CDTA), and the bias noise that each CDTA copies into its signal nodes leads the ranking in the design notes.
      - Stretch row ``dynamic_range``.
    * - C9
      - minor
      - The design notes gave 24 uA for input stages that ran at 19.3 uA.
      - The input sinks carry 12.9 uA (n side) and 25.8 uA (p side) at tt, the figures that the cdta sheet gives from the operating point.
      - Operating point on the ``cdta`` sheet.
+   * - C10
+     - serious
+     - After the trim the band-pass peaked at 1.33 to 1.38 MHz with Q 0.58 to 0.64, from the x outputs' lag.
+     - Short output mirrors, three lead capacitors and damping ratio 9/13.
+     - Own rows ``bp_peak``, ``bp_q`` and ``bp_q_mismatch``.
 
 .. list-table::
    :header-rows: 1
@@ -182,7 +187,7 @@ The first whole circuit met its rows at tt only. An outside reader characterised
    * - D4
      - serious
      - 30 samples: 1.4% per ratio and 1% per device from L at 0.2 um; the larger mirrors bring the pole near 63 MHz.
-     - L of at least 0.5 um everywhere. The pole is bounded in its spread rather than held above 100 MHz: ``cdta_ac`` gives 11.3 to 11.6 MHz at slow for the x-output pole with the z loads of the bench, and the CDTA's Iz/Ip bandwidth is 42.9 MHz (125 C) and 45.6 MHz (-40 C) on the extracted cell at slow, 1.08 V.
+     - L of at least 0.5 um everywhere. The pole is bounded in its spread rather than held above 100 MHz: ``cdta_ac`` gives 20.8 MHz at slow for the x-output pole with the z loads of the bench, and the CDTA's Iz/Ip bandwidth is 39.6 MHz (125 C) and 41.7 MHz (-40 C) on the extracted cell at slow, 1.08 V.
      - Rows ``q_corners``, ``q_mismatch`` and ``cdta_bandwidth``.
    * - D5
      - moderate

@@ -18,25 +18,25 @@ Each CDTA has regulated common-gate inputs (a booster NMOS drives each common ga
 
 ## Results
 
-The table holds every locked row of the specification and the project's own rows. The values at each corner are from `signoff sim` runs of each bench at that corner on the final design (the benches of `signoff/scabiquad.toml`, with the 27 C trim and the corner's supply and temperature as each row states); every judged value was read again in the whole `signoff run` of `.ci/run` on a clean clone (exit 0 in 28 minutes) and agrees. Every filter figure simulates the four CDTAs and the next-stage CDTAs from the extracted layout and the other cells from their schematics; `cdta_bandwidth` is judged on Magic's extraction alone by `signoff/cdta.toml`. `model_agreement` compares the real-number model with that transistor view, `sar_bench` runs the SAR around the model, and the flow rows come from the routed SAR. A blank cell is a corner at which the row is not judged; figures in brackets are printed there but not judged. The three band-pass rows were read from the whole `signoff run` of `.ci/run` on a clean clone of the commit that added the 60-minute time-out of `codes` (exit 0 in about 68 minutes on this machine), extracted CDTA. Rows not met are listed, with their reasons, in `signoff/pending`. The datasheet (`doc/datasheet.rst`) describes the design and gives every row with its view and run.
+The table holds every locked row of the specification and the project's own rows. The values are from the whole `signoff run` of `.ci/run` on a clean clone of the commit that made the present circuit (the short output mirrors and the lead capacitors); that run failed, because the `codes` deck at slow found no operating point at code 11 and the step row there was not measured (design notes). Every filter figure simulates the four CDTAs and the next-stage CDTAs from the extracted layout and the other cells from their schematics; `cdta_bandwidth` is judged on Magic's extraction alone by `signoff/cdta.toml`. `model_agreement` compares the real-number model with that transistor view, `sar_bench` runs the SAR around the model, and the flow rows come from the routed SAR. A blank cell is a corner at which the row is not judged; figures in brackets are printed there but not judged. Rows not met are listed, with their reasons, in `signoff/pending`. The datasheet (`doc/datasheet.rst`) describes the design and gives every row with its view and run.
 
 | row | limit | tt | slow | fast | met |
 |---|---|---|---|---|---|
-| function_typical (trim, f0 error) | -5 to 5 % | 0.49 | | | yes |
-| function_corners (trim, f0 error) | -5 to 5 % | 0.49 | 1.39 | -0.43 | yes |
-| f0_trimmed_low (trim_pvt) | at least 0.95 MHz | 0.990 | 0.970 | 0.981 | yes |
-| f0_trimmed_high (trim_pvt) | at most 1.05 MHz | 1.004 | 1.013 | 1.004 | yes |
-| span_low (codes, 27 C) | at most 0.70 MHz | 0.591 | (0.468) | (0.769) | yes |
-| span_high (codes, 27 C) | at least 1.30 MHz | 1.355 | (1.091) | (1.735) | yes |
-| step (codes, 27 C) | at most 1.5 % | 1.38 | 1.43 | 1.29 | yes |
-| untrimmed (codes, 27 C) | 0.70 to 1.30 MHz | 0.963 | 0.773 | 1.239 | yes |
-| q_corners (q) | 0.6363 to 0.7777 | 0.700 | 0.675 | 0.740 | yes |
-| q_mismatch (q, 30 samples) | 0.6363 to 0.7777 | 0.649 to 0.762 | | | yes |
-| thd (thd, 100 kHz, 5 uA peak) | at most 1 % | 0.58 | 0.72 | 0.81 | yes |
-| supply (supply, code 64) | at most 0.9 mA | 0.575 | | | yes |
-| cdta_bandwidth (cdta_ac, 1.08 V, Magic's extraction) | at least 30 MHz | | 42.9 (125 C), 45.6 (-40 C) | | yes |
-| model_agreement (model, worst of codes 0, 54, 127 and the SAR's code) | -2 to 2 % | 2.89 | 3.46 | 2.95 | no |
-| stability (stability) | at least 60 deg | 68.9 | 70.7 | 66.6 | yes |
+| function_typical (trim, f0 error) | -5 to 5 % | 0.43 | | | yes |
+| function_corners (trim, f0 error) | -5 to 5 % | 0.43 | 1.41 | -1.04 | yes |
+| f0_trimmed_low (trim_pvt) | at least 0.95 MHz | 0.986 | 0.973 | 0.979 | yes |
+| f0_trimmed_high (trim_pvt) | at most 1.05 MHz | 1.004 | 1.013 | 0.998 | yes |
+| span_low (codes, 27 C) | at most 0.70 MHz | 0.590 | (0.469) | (0.765) | yes |
+| span_high (codes, 27 C) | at least 1.30 MHz | 1.343 | (1.088) | (1.704) | yes |
+| step (codes, 27 C) | at most 1.5 % | 1.34 | not measured (code 11) | 1.29 | no |
+| untrimmed (codes, 27 C) | 0.70 to 1.30 MHz | 0.957 | 0.772 | 1.224 | yes |
+| q_corners (q) | 0.6363 to 0.7777 | 0.703 | 0.681 | 0.733 | yes |
+| q_mismatch (q, 30 samples) | 0.6363 to 0.7777 | 0.646 to 0.772 | | | yes |
+| thd (thd, 100 kHz, 5 uA peak) | at most 1 % | 0.58 | 0.64 | 0.78 | yes |
+| supply (supply, code 64) | at most 0.9 mA | 0.581 | | | yes |
+| cdta_bandwidth (cdta_ac, 1.08 V, Magic's extraction) | at least 30 MHz | | 39.6 (125 C), 41.7 (-40 C) | | yes |
+| model_agreement (model, worst of codes 0, 54, 127 and the SAR's code) | -2 to 2 % | 1.55 | 2.11 | 1.44 | no |
+| stability (stability) | at least 60 deg | 65.1 | 65.4 | 66.5 | yes |
 | startup_time (startup) | at most 20 us | 0.45 | 0.32 | 0 (settled within the 1 us ramp) | yes |
 | startup_current (startup) | at least 1 uA | 4.03 | 2.54 | 7.65 | yes |
 | sar_bench (137 searches around the model) | 0 failures | 0 | | | yes |
@@ -45,14 +45,14 @@ The table holds every locked row of the specification and the project's own rows
 | setup_slack_slow, hold_slack_slow (flow, 5 % derate) | at least 0 ns | 39.02, 0.377 | | | yes |
 | setup_slack_fast, hold_slack_fast (flow, 5 % derate) | at least 0 ns | 39.53, 0.098 | | | yes |
 | cdta_sign (cdta_ac, own row) | Iz/Ip positive | +1 | +1 | +1 | yes |
-| vds_margin (trim_pvt, own row) | at least 50 mV | 63.1 | 39.8 | 53.8 | no |
-| summer_gain (trim_pvt, own row) | 0.99 to 1.01 | 0.999 | 1.007 | 0.989 | no |
-| lp_stopband (q, own row) | at most -36 dB | -40.6 | -40.0 | -41.0 | yes |
-| f0_mismatch (q, 30 samples, own row) | -5 to 5 % | -5.18 to +3.27 | | | no |
-| bp_peak (trim_pvt, own row) | 0.95 to 1.05 MHz | 1.345 | 1.327 | 1.382 | no |
-| bp_q (q, own row) | 0.6363 to 0.7777 | 0.610 | 0.583 | 0.643 | no |
-| bp_q_mismatch (q, 30 samples, own row) | 0.6363 to 0.7777 | 0.572 to 0.634 | | | no |
-| dynamic_range (noise, stretch) | at least 60 dB | 38.0 | 39.1 | 36.3 | stretch, not met |
+| vds_margin (trim_pvt, own row) | at least 50 mV | 63.2 | 49.6 | 53.8 | no |
+| summer_gain (trim_pvt, own row) | 0.99 to 1.01 | 0.992 | 1.008 | 0.976 | no |
+| lp_stopband (q, own row) | at most -36 dB | -37.2 | -36.1 | -37.8 | yes |
+| f0_mismatch (q, 30 samples, own row) | -5 to 5 % | -3.97 to +2.72 | | | yes |
+| bp_peak (trim_pvt, own row) | 0.95 to 1.05 MHz | 0.994 to 1.010 | 0.974 to 1.011 | 0.997 to 1.015 | yes |
+| bp_q (q, own row) | 0.6363 to 0.7777 | 0.694 | 0.678 | 0.718 | yes |
+| bp_q_mismatch (q, 30 samples, own row) | 0.6363 to 0.7777 | 0.638 to 0.766 | | | yes |
+| dynamic_range (noise, stretch) | at least 60 dB | 38.3 | 39.3 | 36.7 | stretch, not met |
 
 ## Benches
 
