@@ -24,6 +24,9 @@ let failed = 0
 let code = 0
 while code < codes
 
+  * each code from a fresh circuit: at slow, source stepping from code 10's solution failed at code 11
+  reset
+
   * code pins, each from its static level
   let bit = 0
   while bit < 7
