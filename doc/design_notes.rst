@@ -273,8 +273,8 @@ Band-pass peak and band-pass Q
 Pseudo-transient step at the slow corner
    With the short output mirrors, at ss, -40 C, 1.32 V and code 103, the 40 us pseudo-transient stopped on "timestep too small" with its 200 ns step and settled with 50, 100 and 400 ns (one-off operating points); the bench then fell back to source stepping and ngspice's own transient, which left the filter latched (low-pass gain near zero at DC). Every filter bench now tries the pseudo-transient again at 100 ns and then at 400 ns before the homotopies.
 
-``codes`` operating point at slow (open)
-   In the whole sign-off run of the present circuit, the ``codes`` deck at slow (27 C, 1.08 V) found no operating point at code 11: source stepping failed, and the 40 us pseudo-transient that the deck takes as its fallback stopped on "timestep too small" with a 200 ns step, and with 100 ns in a one-off run of codes 10 to 12. The deck then went on with the next code and wrote a meaningless f0 for code 11, so the step row at slow read 4.9e6% instead of failing as unmeasured. Both are open: the operating point at that code, and the deck's check that an analysis ran before it reads f0.
+``codes`` operating point at slow
+   In the whole sign-off run of the present circuit, the ``codes`` deck at slow (27 C, 1.08 V) found no operating point at code 11: source stepping failed, and the 40 us pseudo-transient that the deck takes as its fallback stopped on "timestep too small" with a 200 ns step, and with 100 ns in a one-off run of codes 10 to 12. The deck then went on with the next code and wrote a meaningless f0 for code 11, so the step row at slow read 4.9e6% instead of failing as unmeasured. Started alone, code 11 converges by source stepping, so the deck now resets the circuit before each code; a one-off run of the deck's first 40 codes at slow with the reset found every point by source stepping, and the whole deck has not been run again. The deck's own check that an analysis ran before it reads f0 is still open; signoff reports such a run as giving no value.
 
 ``codes`` time-out
    In one whole ``signoff run`` the ``codes`` deck at slow stopped at its 30-minute time-out after 116 of its 128 codes, while every bench of that run took about 1.7 times as long as in the run before it (tt alone took 28 minutes). Its time-out is now 60 minutes, and the next whole run finished it. The deck's length, one operating point by source stepping for each code, is the cause; starting each code from the previous code's solution is not built.
