@@ -156,7 +156,7 @@ The filter benches, the loop-break decks of ``stability`` and the SAR transient 
 Characteristics
 ---------------
 
-Each figure names the bench that made it, and every bench runs at the corner's own supply and temperature unless the row says otherwise. The filter benches simulate the four CDTAs and the benches' next-stage CDTAs from the extracted layout (Magic's extraction of ``layout/cdta.py``) and the other cells from their schematics; this view is called extracted below. Model figures come from ``khn_model`` with its parameters from block benches at the corner. The schematic view of the whole filter is no longer run at the sign-off corners, because the sign-off simulates the drawn CDTA; schematic figures at the crossings of the ranges are in the design notes. A range gives the smallest and largest value of the bench's points or samples. Rows marked open are listed in the project's pending list with their reasons. Every judged value was read again in a whole sign-off run on a clean clone and agrees.
+Each figure names the bench that made it, and every bench runs at the corner's own supply and temperature unless the row says otherwise. The filter benches simulate the four CDTAs and the benches' next-stage CDTAs from the extracted layout (Magic's extraction of ``layout/cdta.py``) and the other cells from their schematics; this view is called extracted below. Model figures come from ``khn_model`` with its parameters from block benches at the corner. The schematic view of the whole filter is no longer run at the sign-off corners, because the sign-off simulates the drawn CDTA; schematic figures at the crossings of the ranges are in the design notes. A range gives the smallest and largest value of the bench's points or samples. Rows marked open are listed in the project's pending list with their reasons. The figures come from the whole sign-off run of ``.ci/run`` on a clean clone of the commit that made the present circuit; that run failed on ``codes`` at slow (code 11, no operating point), whose step row there is not given.
 
 .. list-table::
    :header-rows: 1
@@ -359,7 +359,7 @@ Curves
 
    The trim in the transient at tt (``trim``): the code on the filter's pins and ``done``, with the SAR in Icarus through d_cosim and the tester's comparison in ngspice (extracted view).
 
-``make plots`` runs these benches and draws the four plots with ``doc/plots.py``.
+``make plots`` runs these benches and draws the four plots with ``doc/plots.py``. The plots shown were drawn for the first output mirrors (6u/1u loads, 1u/4u sinks), before the lead capacitors and the 9/13 damping ratio, and have not been drawn again for the present circuit; the table above holds its figures.
 
 Layout
 ------
