@@ -121,16 +121,17 @@ def next_stage(outputs, prefix="next"):
     return [line.replace("next_", prefix + "_") for line in lines]
 
 
-def filter_bench(corner, code, tone="dc 0 ac 1", loads="stage", extra=(), code_pins=True):
+def filter_bench(corner, code, tone="dc 0 ac 1", loads="stage", extra=(), code_pins=True, filter_path=None):
     """The whole filter with its Norton input, its output loads and its code pins.
 
-    loads "stage" puts each output into the next stage's common-gate input, "resistor" into a
+    filter_path takes another copy of filter.inc in place of the bench's own. loads "stage" puts each
+    output into the next stage's common-gate input, "resistor" into a
     noiseless 5 kOhm to the bench level (for the noise estimate of the filter alone), None leaves
     the outputs to the caller. code None leaves the parameter code at the reset code for alterparam."""
     benches = os.path.join(corner.root, "benches")
     lines = [
         f".include {corner.netlist_path}",
-        f".include {benches}/filter.inc",
+        f".include {filter_path or os.path.join(benches, 'filter.inc')}",
         f"itone vbench nin {tone}",
     ]
     if loads == "stage":

@@ -225,6 +225,19 @@ def parse_value(text):
     return float(match.group(1)) * SCALES.get(match.group(2), 1.0)
 
 
+def middlebrook_loop_gain(voltage_ratio, current_ratio):
+    """Loop gain T from Middlebrook's voltage and current injection ratios at one break,
+    T = (Tv Ti - 1) / (Tv + Ti + 2), which holds whatever the impedances on either side of the break."""
+    voltage_ratio = numpy.asarray(voltage_ratio, dtype=complex)
+    current_ratio = numpy.asarray(current_ratio, dtype=complex)
+    if voltage_ratio.shape != current_ratio.shape or voltage_ratio.size == 0:
+        raise MeasureError("injection ratios of unequal length or empty")
+    denominator = voltage_ratio + current_ratio + 2.0
+    if not numpy.all(numpy.isfinite(voltage_ratio) & numpy.isfinite(current_ratio)) or numpy.any(numpy.abs(denominator) == 0.0):
+        raise MeasureError("injection ratios not finite")
+    return (voltage_ratio * current_ratio - 1.0) / denominator
+
+
 def phase_margin_deg(frequency, loop_gain):
     """Phase margin at the highest unity crossing of a negative feedback loop gain T.
 

@@ -149,7 +149,7 @@ The corners are tt (27 C, 1.2 V), slow (ss MOS, worst-case resistor, capacitor a
 Test conditions
 ---------------
 
-The input is a Norton source, the tone in parallel with 100 kOhm and 1 pF to a 0.3 V bench supply. Each output drives the p input of a ``cdta`` as the next filter stage, with its own z load, bias chain and supply, through a 0 V sense source. The noise estimate alone loads the outputs with noiseless 5 kOhm resistors, so that it counts the filter's own noise. Code pins come through 1 kOhm, from the SAR's bridges with 1 ns edges in ``trim`` and from static levels elsewhere. In ``trim`` the tester loads the outputs with its own 5 kOhm to 0.3 V and returns its decision to the SAR, which runs in Icarus through d_cosim. Block benches (``cdta_ac``, ``stability``) feed the CDTA's inputs from the same Norton source and load every x output with a next-stage CDTA input.
+The input is a Norton source, the tone in parallel with 100 kOhm and 1 pF to a 0.3 V bench supply. Each output drives the p input of a ``cdta`` as the next filter stage, with its own z load, bias chain and supply, through a 0 V sense source. The noise estimate alone loads the outputs with noiseless 5 kOhm resistors, so that it counts the filter's own noise. Code pins come through 1 kOhm, from the SAR's bridges with 1 ns edges in ``trim`` and from static levels elsewhere. In ``trim`` the tester loads the outputs with its own 5 kOhm to 0.3 V and returns its decision to the SAR, which runs in Icarus through d_cosim. The block benches (``cdta_ac`` and the z loads' loops of ``stability``) feed the CDTA's inputs from the same Norton source and load every x output with a next-stage CDTA input. ``stability`` breaks each CDTA input's booster loop at the booster's gate and the vcp generator's loop at XMPF's gate in the whole filter at code 54, with the Norton source, the lead capacitors and the driving x outputs in place, and combines a series voltage injection and a shunt current injection at the break (Middlebrook's method).
 
 The filter benches, the loop-break decks of ``stability`` and the SAR transient take their operating point from a 40 us pseudo-transient from rest (ngspice ``optran``), because source stepping can stop on an unstable equilibrium at ss, -40 C, 1.08 V. The 128 operating points of ``codes`` (27 C) use source stepping. The trimmed rows (``q``, ``thd``, ``trim_pvt``, ``noise``) first trim at 27 C and 1.2 V, then measure at the corner's supply and at -40 C, the corner's own temperature and 125 C, or over the nine supply and temperature points of ``trim_pvt``. ``trim`` runs the SAR in a transient at the corner's own supply and temperature.
 
@@ -239,12 +239,24 @@ Each figure names the bench that made it, and every bench runs at the corner's o
      - +1.55
      - +2.11 (open)
      - +1.44
-   * - smallest phase margin of the local loops (``stability``)
+   * - smallest phase margin of the local loops (``stability``, one-off runs)
      - at least 60 deg
      - extracted
-     - 65.1
-     - 65.4
-     - 66.5
+     - 20.0 (open)
+     - 19.7 (open)
+     - 21.6 (open)
+   * - phase margin of the worst input booster loop, in the filter (``stability``, one-off runs)
+     - at least 60 deg
+     - extracted
+     - 20.0 (open)
+     - 19.7 (open)
+     - 21.6 (open)
+   * - phase margin of the vcp generator loop, in the filter (``stability``, one-off runs)
+     - at least 60 deg
+     - extracted
+     - 24.7 (open)
+     - 21.8 (open)
+     - 35.7 (open)
    * - start-up settling (``startup``, ramps of 1 us and 1 ms)
      - at most 20 us
      - extracted

@@ -247,3 +247,38 @@ def test_band_peak_needs_the_band_and_a_reference():
     frequency = numpy.logspace(3, 7.5, 51)
     with pytest.raises(measure.MeasureError):
         measure.band_peak_db(frequency, numpy.ones(51), 10e6, 100e6)
+
+
+def injection_ratios(loop, ratio):
+    """Middlebrook's ratios for a loop gain T with Z1/Z2 = ratio across the break."""
+    return loop * (1 + ratio) + ratio, loop * (1 + 1 / ratio) + 1 / ratio
+
+
+@pytest.mark.parametrize("ratio", [0.01, 1.0, 100.0, 3 + 40j])
+def test_middlebrook_recovers_a_two_pole_loop(ratio):
+    frequency = numpy.logspace(3, 10, 701)
+    loop = two_pole_loop(frequency, 1000, 1e5, 1e8)
+    voltage_ratio, current_ratio = injection_ratios(loop, ratio * (1 + 1j * frequency / 1e7))
+    recovered = measure.middlebrook_loop_gain(voltage_ratio, current_ratio)
+    assert numpy.allclose(recovered, loop, rtol=1e-9)
+    margin, _ = measure.phase_margin_deg(frequency, recovered)
+    assert margin == pytest.approx(measure.phase_margin_deg(frequency, loop)[0], abs=1e-6)
+
+
+def test_middlebrook_voltage_ratio_alone_reads_high_on_a_stiff_gate():
+    frequency = numpy.logspace(3, 10, 701)
+    loop = two_pole_loop(frequency, 1000, 1e5, 1e8)
+    voltage_ratio, current_ratio = injection_ratios(loop, 2.0)
+    assert abs(voltage_ratio[0]) > 2.5 * abs(loop[0])
+    assert numpy.allclose(measure.middlebrook_loop_gain(current_ratio, voltage_ratio), loop, rtol=1e-9)
+
+
+def test_middlebrook_rejects_garbled_ratios():
+    with pytest.raises(measure.MeasureError):
+        measure.middlebrook_loop_gain([1.0, 2.0], [1.0])
+    with pytest.raises(measure.MeasureError):
+        measure.middlebrook_loop_gain([], [])
+    with pytest.raises(measure.MeasureError):
+        measure.middlebrook_loop_gain([1.0, float("nan")], [1.0, 2.0])
+    with pytest.raises(measure.MeasureError):
+        measure.middlebrook_loop_gain([-1.0], [-1.0])

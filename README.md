@@ -36,7 +36,7 @@ The table holds every locked row of the specification and the project's own rows
 | supply (supply, code 64) | at most 0.9 mA | 0.581 | | | yes |
 | cdta_bandwidth (cdta_ac, 1.08 V, Magic's extraction) | at least 30 MHz | | 39.6 (125 C), 41.7 (-40 C) | | yes |
 | model_agreement (model, worst of codes 0, 54, 127 and the SAR's code) | -2 to 2 % | 1.55 | 2.11 | 1.44 | no |
-| stability (stability) | at least 60 deg | 65.1 | 65.4 | 66.5 | yes |
+| stability (stability, one-off runs) | at least 60 deg | 20.0 | 19.7 | 21.6 | no |
 | startup_time (startup) | at most 20 us | 0.45 | 0.32 | 0 (settled within the 1 us ramp) | yes |
 | startup_current (startup) | at least 1 uA | 4.03 | 2.54 | 7.65 | yes |
 | sar_bench (137 searches around the model) | 0 failures | 0 | | | yes |
@@ -47,6 +47,8 @@ The table holds every locked row of the specification and the project's own rows
 | cdta_sign (cdta_ac, own row) | Iz/Ip positive | +1 | +1 | +1 | yes |
 | vds_margin (trim_pvt, own row) | at least 50 mV | 63.2 | 49.6 | 53.8 | no |
 | summer_gain (trim_pvt, own row) | 0.99 to 1.01 | 0.992 | 1.008 | 0.976 | no |
+| booster_loops (stability, one-off runs, own row) | at least 60 deg | 20.0 | 19.7 | 21.6 | no |
+| vcp_loop (stability, one-off runs, own row) | at least 60 deg | 24.7 | 21.8 | 35.7 | no |
 | lp_stopband (q, own row) | at most -36 dB | -37.2 | -36.1 | -37.8 | yes |
 | f0_mismatch (q, 30 samples, own row) | -5 to 5 % | -3.97 to +2.72 | | | yes |
 | bp_peak (trim_pvt, own row) | 0.95 to 1.05 MHz | 0.994 to 1.010 | 0.974 to 1.011 | 0.997 to 1.015 | yes |
@@ -56,7 +58,7 @@ The table holds every locked row of the specification and the project's own rows
 
 ## Benches
 
-The benches are plain ngspice decks (`benches/*.sp`: `codes`, `supply`, `startup`, `cdta_ac`) where no search is needed. The benches that trim first (`trim`, `trim_pvt`, `q`, `thd`, `noise`) and the model (`model`) are command benches whose Python runs the search and reads the results; they write decks from the same include files as the plain decks (`filter.inc`, `next_stage.inc`, `code_pins.inc`, `test_program.inc`). `stability` is a command bench too, because each local loop closes inside a cell and is broken in a copy of the cell's netlist. `sar_bench` and `sar_reset` run in Icarus and `flow` reads the routed SAR. The test conditions are in the datasheet.
+The benches are plain ngspice decks (`benches/*.sp`: `codes`, `supply`, `startup`, `cdta_ac`) where no search is needed. The benches that trim first (`trim`, `trim_pvt`, `q`, `thd`, `noise`) and the model (`model`) are command benches whose Python runs the search and reads the results; they write decks from the same include files as the plain decks (`filter.inc`, `next_stage.inc`, `code_pins.inc`, `test_program.inc`). `stability` is a command bench too, because each local loop closes inside a cell and is broken in a copy of the cell's netlist: the z loads' loops in a block bench of the four CDTAs, and each CDTA input's booster loop and the bias tree's vcp generator loop where they sit in the whole filter, by Middlebrook's voltage and current injection. `sar_bench` and `sar_reset` run in Icarus and `flow` reads the routed SAR. The test conditions are in the datasheet.
 
 `make crossings` runs `cdta_ac`, `stability`, `startup` and `trim_pvt` once at ss, -40 C, 1.08 V; ff, 125 C, 1.08 V; ss MOS with best-case passives and ff MOS with worst-case passives (`benches/crossings.toml`). `make records` runs the model over all codes and the supply and temperature grid at each corner and writes `doc/records.rst`, and `make plots` runs the benches behind the datasheet's plots and draws them. None of the three is part of CI; their results are in the design notes, the records and the datasheet.
 
