@@ -193,7 +193,7 @@ Trim DAC offset
    The step row reads f0 between neighbouring codes. At slow and 27 C the pair runs near weak inversion at code 0 and f0 follows the current with an exponent of about 0.8, so the first step was 1.54% with a fixed part of 52 units (``codes`` at slow). The fixed part is now 54 units of 106, estimated to give at most 1.49% there and to move the untrimmed f0 at fast from 1.272 to about 1.285 MHz. On the present design the largest step is 1.34 and 1.29% at tt and fast, and the untrimmed f0 is 0.957, 0.772 and 1.224 MHz at tt, slow and fast (``codes``, extracted CDTA); at slow the step is not measured (next entry). The tester's threshold follows the fixed part: 1 - 0.6/(54 + 54).
 
 Stability bench above 300 MHz
-   The series injection at the booster's gate showed the n-input loop's gain rising above one again past 800 MHz, where the gate capacitance carries the injection straight back to the node (``stability``). The sweep ends at 300 MHz, five times the highest crossover (55 MHz), where every loop gain is below 0.5.
+   The series injection at the booster's gate showed the n-input loop's gain rising above one again past 800 MHz, where the gate capacitance carries the injection straight back to the node (``stability``). The sweep ends at 300 MHz, five times the highest crossover (55 MHz), where every loop gain is below 0.5. The booster loops and the vcp generator loop are now broken in the whole filter with a voltage and a current injection combined by Middlebrook's formula, which holds whatever the gate's impedance, so their sweep runs to 1 GHz; the z loads' loops keep the series injection and the 300 MHz sweep.
 
 Extracted CDTA finger by finger
    Magic writes each of the drawn CDTA's 403 fingers as its own transistor. With the four filter CDTAs and the three next-stage CDTAs of the benches extracted that way, one operating point and AC sweep took 8.4 times as long as on the schematic (two codes of the ``codes`` deck at tt, 48.7 s against 5.8 s, one-off timing), and ``codes``, ``trim_pvt`` and ``q`` ran past their time-outs. The filter configuration now names its own extraction of the CDTA, Magic's netlist with equal fingers written once with ``m`` (``layout/join_fingers.py``, 69 lines for 403 fingers). A finger's source and drain may be either way round, and its junctions go with them. Joining the fingers into multi-finger devices (``ng``) instead was tried first: it kept the DC point but gave a 15-finger PMOS 17% less drain capacitance (26.5 fF against 32.1 fF in a one-off AC run), because the models count the gate-edge junction per device, and it raised the Iz/Ip bandwidth at slow from 45.4 to 48.2 MHz. With ``m`` the same run gives 32.1 fF and ``cdta_ac`` at slow gives 45.365 and 42.817 MHz, equal to the finger-by-finger netlist to the last digit. One operating point and AC sweep now takes 1.6 times the schematic's. The locked ``cdta_bandwidth`` row is still judged on Magic's own netlist (``signoff/cdta.toml``). Across mismatch a line with ``m`` draws one length and width offset (the kit's dl and dw) for all its fingers, as the schematic's multi-finger devices do, where Magic's netlist draws one for each finger; the threshold and mobility offsets scale with the total area in both, so only the dl and dw share of the mismatch figures is pessimistic.
@@ -202,10 +202,23 @@ SAR transient at slow
    The SAR transient on the extracted CDTA at slow stopped at time zero with too many analog and event-driven alternations (``trim`` at slow). Source stepping failed on each alternation, and ngspice's own transient fallback left the integrators latched (z3 at 0.08 V, z4 at 0.05 V) with charge on the tester's rectified sums, so the comparison changed its logic value from one alternation to the next. The SAR transient now takes the 40 us pseudo-transient of the other filter benches, the tester's sums are held at zero by a switch until the first window opens, and the comparison has 1 uV of offset, 1e-5 of the sums at a decision, so that it is low while both sums are zero. The run then trims to code 106 at slow (``trim`` at slow, extracted CDTA).
 
 Stability bench loads and operating point
-   ``stability`` loaded the x outputs of its four CDTAs with 5 kOhm to the bench level. With every x output into a next-stage CDTA input instead, source stepping found no operating point for the z load's loop break at slow (ss, -40 C, 1.08 V), as it had not on the schematic at that crossing (``stability`` at slow and at the crossing slow_cold). The loop break is a 0 V series source at a gate, so the deck now takes the filter benches' 40 us pseudo-transient; the margins are 65.1, 65.4 and 66.5 degrees at tt, slow and fast with the present output mirrors (extracted CDTA); the crossing read 70.0 degrees with the first output mirrors (schematic). An own helper gives each group of three outputs its own next-stage bias chain.
+   ``stability`` loaded the x outputs of its four CDTAs with 5 kOhm to the bench level. With every x output into a next-stage CDTA input instead, source stepping found no operating point for the z load's loop break at slow (ss, -40 C, 1.08 V), as it had not on the schematic at that crossing (``stability`` at slow and at the crossing slow_cold). The loop break is a 0 V series source at a gate, so the deck now takes the filter benches' 40 us pseudo-transient; that block bench gave 65.1, 65.4 and 66.5 degrees at tt, slow and fast with the short output mirrors (extracted CDTA), before the booster loops moved into the whole filter (next entries); the crossing read 70.0 degrees with the first output mirrors (schematic). An own helper gives each group of three outputs its own next-stage bias chain.
 
 Loop breaks in the extracted CDTA
    ``stability`` found the booster that senses each CDTA input by its schematic name, which the extracted netlist does not keep, and the extraction adds shorted dummies with their gates on p and n. The loop is now broken at every device line from the input to the booster's output (gp or gn), which are the booster's fingers in either orientation, and any other gate on the input, apart from shorted dummies, fails the bench.
+
+Local loops in the filter (open)
+   The CDTA's input booster loops were first judged in a block bench whose inputs saw 100 kOhm and nothing else. Broken where they sit in the whole filter (``stability``, Middlebrook's two injections at code 54), the summer's n input reads 20.0, 19.7 and 21.6 degrees at tt, slow and fast, X4's p input 28.2 to 31.5 and the summer's p input 34.2 to 36.1, because ``xlead2`` and ``xlead3`` put about 4.9 pF on the summer's n input, ``xlead1`` 2.4 pF on X4's p input and the Norton source 1 pF on the summer's p input. Each of these poles sits at the common gate's gm over that capacitance, below the boosters' 15 to 40 MHz crossover (extracted CDTA, one-off runs of the bench).
+
+   The bias tree's vcp generator (XMPS into vcd, the XMPF follower onto vcg, XMPD back to vcd) read 24.7, 21.8 and 35.7 degrees, with both of its poles near its crossover. A 4 x 10u/10u NMOS capacitor on vcd (CVCD) now makes vcd the dominant pole; the figures are in the results table.
+
+   The booster loops stay open after three attempts, none kept (one-off loop runs and AC runs of the whole filter on the extracted CDTA, the compensation capacitors added to its netlist for attempt 2 and drawn for attempt 3):
+
+   * Attempt 1. A series rppd resistor with each lead capacitor isolates it at the crossover: at 10 kOhm the summer's n input read 74.0 and X4's p input 69.1 degrees at tt. In AC runs with 5 or 10 kOhm, together with half the booster current or small booster capacitors, the low-pass stop band rose to -32.4 to -33.7 dB against -36 dB, and 1 to 4 kOhm in series with ``iin`` lifted the summer's p input only to 43.8 to 57.6 degrees.
+   * Attempt 2. An NMOS capacitor of 4 x 6u/4u from each booster's output (gp, gn) to vss sets the booster's gain-bandwidth under its input pole: 71.9 degrees or more on the summer's n and p inputs and X4's p input at tt, slow and fast. At slow, 27 C and code 107 the filter then started into a 20 kHz limit cycle (a 100 us power-up transient) in which the damping stage's n input rose to 1.1 V with its booster's output at 7 mV, so that its common gate was off, and the integrators' z nodes swung between 0.6 and 1.0 V. The first circuit passes through the same state after power-up and leaves it within 10 us. The benches' 40 us pseudo-transient ended inside the cycle.
+   * Attempt 3. The same capacitors at 4 x 4u/4u, drawn (DRC clean, LVS match), with the lead capacitors at 41, 40 and 44.5 um for Q: the worst booster loop read 63.1, 64.3 and 66.2 degrees (``stability``) and 59.7 at ff MOS with worst-case passives (``stability`` at that crossing, schematic), and the vcp generator 82.0, 84.3 and 78.8. The filter at tt and code 127 then settled into the same kind of cycle (``model`` at tt gave 2.69 MHz on transistors against 1.34 MHz in the model), ``trim_pvt`` at slow ran past its time-out with other runs on the machine, and the summer figure spread 0.022 from tt to slow against 0.016, because the slower booster makes each input inductive at 1 MHz and the lead capacitors see that voltage (0.988 at tt in ``trim_pvt``).
+
+   Also tried: 1.5 times the input-stage bias (ibcg), which gave the summer's n input 7 more degrees and let the filter with the capacitors of attempt 2 settle at slow and code 107, put the bias tree's XMZC 32 mV out of saturation at ss, 125 C, 1.08 V and left a CDTA device 48.8 mV in saturation at fast, 1.08 V, 125 C; half the booster current (vlg), with the lead resistors of attempt 1, gave the summer's p input 54 degrees; 4 x 1u/4u capacitors gave the summer's p input 70.1 and X4's p input 61.3 degrees but the summer's n input only 41.2, with the stop band at -34.1 dB. A booster that settles from saturation as fast as the first one while its small-signal bandwidth stays under the input pole, or an input stage whose sink exceeds the x outputs' largest current at every code, is the way to the rows; neither is built.
 
 Noise contributors
    The redesigned filter integrates 43.1 nA rms at its low-pass output from 1 kHz to 10 MHz at tt after its own trim (code 60), which gives a dynamic range of 38.3 dB for the 5 uA peak input against the 60 dB stretch row (``noise`` at tt, extracted CDTA, with the n mirror at 60u/1u; 39.3 dB at slow and 36.7 dB at fast). With the final 42u/0.5u mirror it is 38.0, 39.1 and 36.3 dB (``noise``, extracted); the ranking was not run again. A one-off copy of that deck with ngspice's per-device noise summary ranks the blocks by their share of the output noise power (the shares add up to the same 43.1 nA):

@@ -98,7 +98,7 @@ Two smaller changes follow from it. The n input runs at 24 uA like the p input, 
 Review of the first circuit
 ---------------------------
 
-The first whole circuit met its rows at tt only. An outside reader characterised it at the corners and across mismatch (cases C1 to C9, and C10 later on the band-pass output), and a second reader checked the redesign rules against the 1.08 V stack (cases D1 to D5). The redesign answers each case as the table says. Figures are from the redesigned schematic unless they say extracted; the README's results table gives every row at tt, slow and fast, and the design notes give the runs behind each change.
+The first whole circuit met its rows at tt only. An outside reader characterised it at the corners and across mismatch (cases C1 to C9, C10 later on the band-pass output and C11 on the local loops in the filter), and a second reader checked the redesign rules against the 1.08 V stack (cases D1 to D5). The redesign answers each case as the table says. Figures are from the redesigned schematic unless they say extracted; the README's results table gives every row at tt, slow and fast, and the design notes give the runs behind each change.
 
 .. list-table::
    :header-rows: 1
@@ -159,6 +159,11 @@ The first whole circuit met its rows at tt only. An outside reader characterised
      - After the trim the band-pass peaked at 1.33 to 1.38 MHz with Q 0.58 to 0.64, from the x outputs' lag.
      - Short output mirrors, three lead capacitors and damping ratio 9/13.
      - Own rows ``bp_peak``, ``bp_q`` and ``bp_q_mismatch``.
+   * - C11
+     - serious
+     - Lead capacitors and the 1 pF source left booster loops at 20 to 35 degrees in the filter, the vcp generator at 22 to 36.
+     - A capacitor of 4 x 10u/10u on vcd. Booster loops open after three attempts.
+     - Rows ``stability``, ``booster_loops``, ``vcp_loop``.
 
 .. list-table::
    :header-rows: 1
