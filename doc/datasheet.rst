@@ -38,7 +38,7 @@ Bias core, trim DAC and bias tree
 
       \frac{I_{trim}}{I_{dac}} = \frac{54 + \mathrm{code}}{106}
 
-   which is 0.51 at code 0, 1.02 at the reset code 54 and 1.71 at code 127. ``bias_tree`` fans the trimmed current out to the six tails and the untrimmed and trimmed halves to the input stages, and makes the three vref lines (summer, damping stage, integrators), vcp for the PMOS cascodes and vzo for the z sources from replicas. vcp comes from a follower loop (XMPF onto vcg, XMPD back to vcd) whose dominant pole is a 4 x 10u/10u NMOS capacitor on vcd.
+   which is 0.51 at code 0, 1.02 at the reset code 54 and 1.71 at code 127. ``bias_tree`` fans the trimmed current out to the six tails and the untrimmed and trimmed halves to the input stages, and makes the three vref lines (summer, damping stage, integrators), vcp for the PMOS cascodes and vzo for the z sources from replicas.
 
 Trim
    The trim runs once, at 27 C and 1.2 V. The tester drives a 5 uA peak tone at 1 MHz into ``iin``, rectifies and averages the high-pass and low-pass output currents over half a tone period, one period of the rectified tone, after each code change and returns hp_gt_lp = 1 when ``|HP|`` exceeds 0.9944 ``|LP|``, which means that f0 lies below 1 MHz. The threshold, 1 - 0.6/(54 + 54), centres the search's last half step on 1 MHz for an f0 that follows the DAC current as I^0.6, the exponent it was set with. ``codes`` at tt gives about 0.68 (0.590 MHz at code 0 and 1.343 MHz at code 127, trim currents in the ratio 181 to 54), so the half step is about 13% wider than the threshold assumes.
@@ -254,9 +254,9 @@ Each figure names the bench that made it, and every bench runs at the corner's o
    * - phase margin of the vcp generator loop, in the filter (``stability``, one-off runs)
      - at least 60 deg
      - extracted
-     - 82.0
-     - 84.3
-     - 78.8
+     - 24.7 (open)
+     - 21.8 (open)
+     - 35.7 (open)
    * - start-up settling (``startup``, ramps of 1 us and 1 ms)
      - at most 20 us
      - extracted

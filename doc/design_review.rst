@@ -162,7 +162,7 @@ The first whole circuit met its rows at tt only. An outside reader characterised
    * - C11
      - serious
      - Lead capacitors and the 1 pF source left booster loops at 20 to 35 degrees in the filter, the vcp generator at 22 to 36.
-     - A capacitor of 4 x 10u/10u on vcd. Booster loops open after three attempts.
+     - Open. Booster loops after three attempts, the vcd capacitor until the Q rows have margin.
      - Rows ``stability``, ``booster_loops``, ``vcp_loop``.
 
 .. list-table::

@@ -350,9 +350,7 @@ T {0.348 V} 3710 -292 0 0 0.2 0.2 {}
 N 4060 -880 4020 -880 {lab=itrim}
 N 4100 -910 4100 -1000 {lab=vdd}
 N 4100 -880 4160 -880 {lab=vdd}
-N 4100 -850 4100 -700 {lab=vcd}
-N 4100 -700 4100 -480 {lab=vcd}
-N 4080 -700 4100 -700 {lab=vcd}
+N 4100 -850 4100 -480 {lab=vcd}
 N 4100 -480 4100 -190 {lab=vcd}
 N 4100 -480 4240 -480 {lab=vcd}
 N 4100 -130 4100 0 {lab=vss}
@@ -368,14 +366,6 @@ N 4360 -240 4360 -220 {lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 4080 -880 0 0 {name=MPS l=2u w=28u ng=13 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 4120 -160 0 1 {name=MPD l=2u w=32u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 4260 -480 0 0 {name=MPF l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 4060 -700 0 1 {name=CVCD l=10u w=40u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 4040 -730 0 0 {name=l88 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 4040 -700 0 0 {name=l89 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 4040 -670 0 0 {name=l90 sig_type=std_logic lab=vss}
-T {4 x 10u/10u, the vcp
-loop's dominant pole
-at vcd, well under the
-vcg pole} 3860 -650 0 0 0.2 0.2 {}
 C {sg13g2_pr/rhigh.sym} 4360 -270 0 0 {name=RPF w=0.5u l=40u model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 4020 -880 0 0 {name=l43 sig_type=std_logic lab=itrim}
 C {lab_pin.sym} 4160 -880 0 1 {name=l44 sig_type=std_logic lab=vdd}

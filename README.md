@@ -48,7 +48,7 @@ The table holds every locked row of the specification and the project's own rows
 | vds_margin (trim_pvt, own row) | at least 50 mV | 63.2 | 49.6 | 53.8 | no |
 | summer_gain (trim_pvt, own row) | 0.99 to 1.01 | 0.992 | 1.008 | 0.976 | no |
 | booster_loops (stability, one-off runs, own row) | at least 60 deg | 20.0 | 19.7 | 21.6 | no |
-| vcp_loop (stability, one-off runs, own row) | at least 60 deg | 82.0 | 84.3 | 78.8 | yes |
+| vcp_loop (stability, one-off runs, own row) | at least 60 deg | 24.7 | 21.8 | 35.7 | no |
 | lp_stopband (q, own row) | at most -36 dB | -37.2 | -36.1 | -37.8 | yes |
 | f0_mismatch (q, 30 samples, own row) | -5 to 5 % | -3.97 to +2.72 | | | yes |
 | bp_peak (trim_pvt, own row) | 0.95 to 1.05 MHz | 0.994 to 1.010 | 0.974 to 1.011 | 0.997 to 1.015 | yes |
