@@ -156,7 +156,7 @@ The filter benches, the loop-break decks of ``stability`` and the SAR transient 
 Characteristics
 ---------------
 
-Each figure names the bench that made it, and every bench runs at the corner's own supply and temperature unless the row says otherwise. The filter benches simulate the four CDTAs and the benches' next-stage CDTAs from the extracted layout (Magic's extraction of ``layout/cdta.py``) and the other cells from their schematics; this view is called extracted below. Model figures come from ``khn_model`` with its parameters from block benches at the corner. The schematic view of the whole filter is no longer run at the sign-off corners, because the sign-off simulates the drawn CDTA; schematic figures at the crossings of the ranges are in the design notes. A range gives the smallest and largest value of the bench's points or samples. Rows marked open are listed in the project's pending list with their reasons. The figures come from the whole sign-off run of ``.ci/run`` on a clean clone of the commit that made the present circuit; that run failed on ``codes`` at slow (code 11, no operating point), whose step row there is not given.
+Each figure names the bench that made it, and every bench runs at the corner's own supply and temperature unless the row says otherwise. The filter benches simulate the four CDTAs and the benches' next-stage CDTAs from the extracted layout (Magic's extraction of ``layout/cdta.py``) and the other cells from their schematics; this view is called extracted below. Model figures come from ``khn_model`` with its parameters from block benches at the corner. The schematic view of the whole filter is no longer run at the sign-off corners, because the sign-off simulates the drawn CDTA; schematic figures at the crossings of the ranges are in the design notes. A range gives the smallest and largest value of the bench's points or samples. Rows marked open are listed in the project's pending list with their reasons. The figures come from the whole sign-off run of ``.ci/run`` on a clean clone of the commit that made the present circuit, apart from the step at slow and the three loop rows, which come from the whole run of the present project; the two runs give the same worst and best figures on every other row.
 
 .. list-table::
    :header-rows: 1
@@ -195,7 +195,7 @@ Each figure names the bench that made it, and every bench runs at the corner's o
      - at most 1.5 %
      - extracted
      - 1.34
-     - not measured (open, code 11)
+     - 1.40
      - 1.29
    * - untrimmed f0, code 54 (``codes``, 27 C)
      - 0.70 to 1.30 MHz
@@ -239,19 +239,19 @@ Each figure names the bench that made it, and every bench runs at the corner's o
      - +1.55
      - +2.11 (open)
      - +1.44
-   * - smallest phase margin of the local loops (``stability``, one-off runs)
+   * - smallest phase margin of the local loops (``stability``)
      - at least 60 deg
      - extracted
      - 20.0 (open)
      - 19.7 (open)
      - 21.6 (open)
-   * - phase margin of the worst input booster loop, in the filter (``stability``, one-off runs)
+   * - phase margin of the worst input booster loop, in the filter (``stability``)
      - at least 60 deg
      - extracted
      - 20.0 (open)
      - 19.7 (open)
      - 21.6 (open)
-   * - phase margin of the vcp generator loop, in the filter (``stability``, one-off runs)
+   * - phase margin of the vcp generator loop, in the filter (``stability``)
      - at least 60 deg
      - extracted
      - 24.7 (open)

@@ -18,7 +18,7 @@ Each CDTA has regulated common-gate inputs (a booster NMOS drives each common ga
 
 ## Results
 
-The table holds every locked row of the specification and the project's own rows. The values are from the whole `signoff run` of `.ci/run` on a clean clone of the commit that made the present circuit (the short output mirrors and the lead capacitors); that run failed, because the `codes` deck at slow found no operating point at code 11 and the step row there was not measured (design notes). Every filter figure simulates the four CDTAs and the next-stage CDTAs from the extracted layout and the other cells from their schematics; `cdta_bandwidth` is judged on Magic's extraction alone by `signoff/cdta.toml`. `model_agreement` compares the real-number model with that transistor view, `sar_bench` runs the SAR around the model, and the flow rows come from the routed SAR. A blank cell is a corner at which the row is not judged; figures in brackets are printed there but not judged. Rows not met are listed, with their reasons, in `signoff/pending`. The datasheet (`doc/datasheet.rst`) describes the design and gives every row with its view and run.
+The table holds every locked row of the specification and the project's own rows. The values are from the whole `signoff run` of `.ci/run` on a clean clone of the commit that made the present circuit (the short output mirrors and the lead capacitors), apart from the step row at slow and the three loop rows, which come from the whole run of the present project, where `signoff/cdta.toml` signed off and `signoff/scabiquad.toml` ended open with every missed row listed in `signoff/pending`; the two runs give the same worst and best figures on every other row. Every filter figure simulates the four CDTAs and the next-stage CDTAs from the extracted layout and the other cells from their schematics; `cdta_bandwidth` is judged on Magic's extraction alone by `signoff/cdta.toml`. `model_agreement` compares the real-number model with that transistor view, `sar_bench` runs the SAR around the model, and the flow rows come from the routed SAR. A blank cell is a corner at which the row is not judged; figures in brackets are printed there but not judged. Rows not met are listed, with their reasons, in `signoff/pending`. The datasheet (`doc/datasheet.rst`) describes the design and gives every row with its view and run.
 
 | row | limit | tt | slow | fast | met |
 |---|---|---|---|---|---|
@@ -28,7 +28,7 @@ The table holds every locked row of the specification and the project's own rows
 | f0_trimmed_high (trim_pvt) | at most 1.05 MHz | 1.004 | 1.013 | 0.998 | yes |
 | span_low (codes, 27 C) | at most 0.70 MHz | 0.590 | (0.469) | (0.765) | yes |
 | span_high (codes, 27 C) | at least 1.30 MHz | 1.343 | (1.088) | (1.704) | yes |
-| step (codes, 27 C) | at most 1.5 % | 1.34 | not measured (code 11) | 1.29 | no |
+| step (codes, 27 C) | at most 1.5 % | 1.34 | 1.40 | 1.29 | yes |
 | untrimmed (codes, 27 C) | 0.70 to 1.30 MHz | 0.957 | 0.772 | 1.224 | yes |
 | q_corners (q) | 0.6363 to 0.7777 | 0.703 | 0.681 | 0.733 | yes |
 | q_mismatch (q, 30 samples) | 0.6363 to 0.7777 | 0.646 to 0.772 | | | yes |
@@ -36,7 +36,7 @@ The table holds every locked row of the specification and the project's own rows
 | supply (supply, code 64) | at most 0.9 mA | 0.581 | | | yes |
 | cdta_bandwidth (cdta_ac, 1.08 V, Magic's extraction) | at least 30 MHz | | 39.6 (125 C), 41.7 (-40 C) | | yes |
 | model_agreement (model, worst of codes 0, 54, 127 and the SAR's code) | -2 to 2 % | 1.55 | 2.11 | 1.44 | no |
-| stability (stability, one-off runs) | at least 60 deg | 20.0 | 19.7 | 21.6 | no |
+| stability (stability) | at least 60 deg | 20.0 | 19.7 | 21.6 | no |
 | startup_time (startup) | at most 20 us | 0.45 | 0.32 | 0 (settled within the 1 us ramp) | yes |
 | startup_current (startup) | at least 1 uA | 4.03 | 2.54 | 7.65 | yes |
 | sar_bench (137 searches around the model) | 0 failures | 0 | | | yes |
@@ -47,8 +47,8 @@ The table holds every locked row of the specification and the project's own rows
 | cdta_sign (cdta_ac, own row) | Iz/Ip positive | +1 | +1 | +1 | yes |
 | vds_margin (trim_pvt, own row) | at least 50 mV | 63.2 | 49.6 | 53.8 | no |
 | summer_gain (trim_pvt, own row) | 0.99 to 1.01 | 0.992 | 1.008 | 0.976 | no |
-| booster_loops (stability, one-off runs, own row) | at least 60 deg | 20.0 | 19.7 | 21.6 | no |
-| vcp_loop (stability, one-off runs, own row) | at least 60 deg | 24.7 | 21.8 | 35.7 | no |
+| booster_loops (stability, own row) | at least 60 deg | 20.0 | 19.7 | 21.6 | no |
+| vcp_loop (stability, own row) | at least 60 deg | 24.7 | 21.8 | 35.7 | no |
 | lp_stopband (q, own row) | at most -36 dB | -37.2 | -36.1 | -37.8 | yes |
 | f0_mismatch (q, 30 samples, own row) | -5 to 5 % | -3.97 to +2.72 | | | yes |
 | bp_peak (trim_pvt, own row) | 0.95 to 1.05 MHz | 0.994 to 1.010 | 0.974 to 1.011 | 0.997 to 1.015 | yes |
