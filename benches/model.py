@@ -52,7 +52,7 @@ def capacitor_lines(text):
 
 
 def node_capacitances(capacitance):
-    """Each integrator's z node holds its grounded capacitor and the lead capacitors that leave it;
+    """Each integrator's z node holds its grounded capacitor and the phase-lead capacitors that leave it;
     the lead capacitors end on common-gate inputs, which hold still."""
     return {
         "c1": capacitance["c1"] + capacitance["lead1"] + capacitance["lead3"],

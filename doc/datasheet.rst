@@ -19,7 +19,7 @@ Filter loop
 
    and the band-pass and low-pass outputs are the high-pass current integrated once and twice. With equal transconductances and C1 = C2 = 20 pF, f0 = g/(2 pi C) and g is 125 uS at 1 MHz. The ratio gL3/g3 is 9/13 by finger count, which gives Q = 0.69.
 
-   Each x output lags its z node by its mirrors' poles, and each z load's conductance lags its own transconductor. Three lead capacitors cancel that lag where it moves the response: ``xlead1`` (cap_cmim, 40 um square, 2.40 pF) from X2's z node into X4's p input, ``xlead2`` (44 um, 2.90 pF) from X4's z node into the summer's n input, and ``xlead3`` (36.2 um, 1.97 pF) from X2's z node into the summer's n input. Each adds C dVz/dt to the current into the input that it feeds, zeros near 7 to 8 f0 on the integrators and near 15 f0 on the damping path. The grounded capacitors C1 (102.09 um square) and C2 (106.76 um square) are smaller by the same area, so each integrator's z node holds 20 pF. After the trim the three outputs then share f0 and Q: at tt the low-pass Q is 0.703, the band-pass Q (peak frequency over the -3 dB bandwidth) 0.694, and the band-pass peak lies within 1% of 1 MHz (``q`` and ``trim_pvt`` at tt, extracted view). The model carries the lags and the lead capacitors from the block benches.
+   Each x output lags its z node by its mirrors' poles, and each z load's conductance lags its own transconductor. Three phase-lead capacitors cancel that lag where it moves the response: ``xlead1`` (cap_cmim, 40 um square, 2.40 pF) from X2's z node into X4's p input, ``xlead2`` (44 um, 2.90 pF) from X4's z node into the summer's n input, and ``xlead3`` (36.2 um, 1.97 pF) from X2's z node into the summer's n input. Each adds C dVz/dt to the current into the input that it feeds, zeros near 7 to 8 f0 on the integrators and near 15 f0 on the damping path. The grounded capacitors C1 (102.09 um square) and C2 (106.76 um square) are smaller by the same area, so each integrator's z node holds 20 pF. After the trim the three outputs then share f0 and Q: at tt the low-pass Q is 0.703, the band-pass Q (peak frequency over the -3 dB bandwidth) 0.694, and the band-pass peak lies within 1% of 1 MHz (``q`` and ``trim_pvt`` at tt, extracted view). The model carries the lags and the lead capacitors from the block benches.
 
    f0 is the frequency at which the low-pass output lags the current entering ``iin`` by 90 degrees more than at DC, and Q is the low-pass gain at f0 over its DC gain. Both are read against the pin current.
 

@@ -220,6 +220,9 @@ Local loops in the filter (open)
 
    Also tried: 1.5 times the input-stage bias (ibcg), which gave the summer's n input 7 more degrees and let the filter with the capacitors of attempt 2 settle at slow and code 107, put the bias tree's XMZC 32 mV out of saturation at ss, 125 C, 1.08 V and left a CDTA device 48.8 mV in saturation at fast, 1.08 V, 125 C; half the booster current (vlg), with the lead resistors of attempt 1, gave the summer's p input 54 degrees; 4 x 1u/4u capacitors gave the summer's p input 70.1 and X4's p input 61.3 degrees but the summer's n input only 41.2, with the stop band at -34.1 dB. A booster that settles from saturation as fast as the first one while its small-signal bandwidth stays under the input pole, or an input stage whose sink exceeds the x outputs' largest current at every code, is the way to the rows; neither is built.
 
+Loop break with the tone on
+   The first runs of the whole-filter loop breaks read a loop gain of -1 from 100 kHz up, with the gate side at 130 V for a 1 V injection (``stability`` at tt). The filter bench's default Norton tone (ac 1) was still on and drove the filter alongside the injections. The loop decks now keep the tone source at dc 0, and the ngspice test of a known two-pole loop checks the two injections alone.
+
 Noise contributors
    The redesigned filter integrates 43.1 nA rms at its low-pass output from 1 kHz to 10 MHz at tt after its own trim (code 60), which gives a dynamic range of 38.3 dB for the 5 uA peak input against the 60 dB stretch row (``noise`` at tt, extracted CDTA, with the n mirror at 60u/1u; 39.3 dB at slow and 36.7 dB at fast). With the final 42u/0.5u mirror it is 38.0, 39.1 and 36.3 dB (``noise``, extracted); the ranking was not run again. A one-off copy of that deck with ngspice's per-device noise summary ranks the blocks by their share of the output noise power (the shares add up to the same 43.1 nA):
 

@@ -18,7 +18,7 @@ Each CDTA has regulated common-gate inputs (a booster NMOS drives each common ga
 
 ## Results
 
-The table holds every locked row of the specification and the project's own rows. The values are from the whole `signoff run` of `.ci/run` on a clean clone of the commit that made the present circuit (the short output mirrors and the lead capacitors), apart from the step row at slow and the three loop rows, which come from the whole run of the present project, where `signoff/cdta.toml` signed off and `signoff/scabiquad.toml` ended open with every missed row listed in `signoff/pending`; the two runs give the same worst and best figures on every other row. Every filter figure simulates the four CDTAs and the next-stage CDTAs from the extracted layout and the other cells from their schematics; `cdta_bandwidth` is judged on Magic's extraction alone by `signoff/cdta.toml`. `model_agreement` compares the real-number model with that transistor view, `sar_bench` runs the SAR around the model, and the flow rows come from the routed SAR. A blank cell is a corner at which the row is not judged; figures in brackets are printed there but not judged. Rows not met are listed, with their reasons, in `signoff/pending`. The datasheet (`doc/datasheet.rst`) describes the design and gives every row with its view and run.
+The table holds every locked row of the specification and the project's own rows. The values are from the whole `signoff run` of `.ci/run` on a clean clone of the commit that made the present circuit (the short output mirrors and the phase-lead capacitors), apart from the step row at slow and the three loop rows, which come from the whole run of the present project, where `signoff/cdta.toml` signed off and `signoff/scabiquad.toml` ended open with every missed row listed in `signoff/pending`; the two runs give the same worst and best figures on every other row. Every filter figure simulates the four CDTAs and the next-stage CDTAs from the extracted layout and the other cells from their schematics; `cdta_bandwidth` is judged on Magic's extraction alone by `signoff/cdta.toml`. `model_agreement` compares the real-number model with that transistor view, `sar_bench` runs the SAR around the model, and the flow rows come from the routed SAR. A blank cell is a corner at which the row is not judged; figures in brackets are printed there but not judged. Rows not met are listed, with their reasons, in `signoff/pending`. The datasheet (`doc/datasheet.rst`) describes the design and gives every row with its view and run.
 
 | row | limit | tt | slow | fast | met |
 |---|---|---|---|---|---|
