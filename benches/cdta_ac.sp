@@ -21,7 +21,9 @@ rcode3 code3 vss 1k
 rcode2 code2 vdd 1k
 rcode1 code1 vdd 1k
 rcode0 code0 vss 1k
-xtree iref itrim vlg vcp vzo vref1 vref3 vref24 ibcg1 ibcg2 ibcg3 ibcg4 ibgm1 ibgm2 ibgm3 ibgm4 ibz1 ibz3 vdd vss bias_tree
+xtree iref itrim vlg vcp vzo vref1 vref3 vref24 ibcg1 ibcg2 ibcg3 ibcg4 ibgm1 ibgm2 ibgm3 ibgm4 ibz1 ibz3 vcd vdd vss bias_tree
+* the tree's vcd capacitor, as in the filter's top level
+xcvcd vss vcd vss vss sg13_lv_nmos w=40u l=10u ng=4
 
 * device under test, norton sources on p and n
 iinp v03 srcp dc 0 ac 1

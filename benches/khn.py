@@ -101,7 +101,7 @@ def next_stage(outputs, prefix="next"):
         "xnext_bias next_iref next_idac next_vdd 0 bias",
         "xnext_dac next_idac next_itrim " + " ".join(f"next_code{bit}" for bit in range(BITS - 1, -1, -1)) + " next_vdd 0 dac",
         "xnext_tree next_iref next_itrim next_vlg next_vcp next_vzo next_vref1 next_vref3 next_vref24 next_ibcg1 next_ibcg2"
-        " next_ibcg3 next_ibcg4 next_ibgm1 next_ibgm2 next_ibgm3 next_ibgm4 next_ibz1 next_ibz3 next_vdd 0 bias_tree",
+        " next_ibcg3 next_ibcg4 next_ibgm1 next_ibgm2 next_ibgm3 next_ibgm4 next_ibz1 next_ibz3 next_vcd next_vdd 0 bias_tree",
     ]
     for bit, level in zip(range(BITS - 1, -1, -1), code_bits(RESET_CODE)):
         lines.append(f"rnext_code{bit} next_code{bit} {'next_vdd' if level else '0'} 1k")
@@ -118,6 +118,7 @@ def next_stage(outputs, prefix="next"):
             f"rnext_{output}_xn next_{output}_xn vbench {LOAD_RESISTANCE}",
         ]
     lines.append("xnext_idle next_ibcg4 next_ibcg4 0 0 sg13_lv_nmos w=3.5u l=4u ng=1")
+    lines.append("xnext_cvcd 0 next_vcd 0 0 sg13_lv_nmos w=40u l=10u ng=4")
     return [line.replace("next_", prefix + "_") for line in lines]
 
 

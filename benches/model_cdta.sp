@@ -9,7 +9,9 @@ xbias iref idac_core vdd 0 bias
 vsense_idac idac_core idac 0
 xdac idac itrim_dac code6 code5 code4 code3 code2 code1 code0 vdd 0 dac
 vsense_itrim itrim itrim_dac 0
-xtree iref itrim vlg vcp vzo vref1 vref3 vref24 ibcg1 ibcg2 ibcg3 ibcg4 ibgm1_tree ibgm2 ibgm3 ibgm4 ibz1 ibz3 vdd 0 bias_tree
+xtree iref itrim vlg vcp vzo vref1 vref3 vref24 ibcg1 ibcg2 ibcg3 ibcg4 ibgm1_tree ibgm2 ibgm3 ibgm4 ibz1 ibz3 vcd vdd 0 bias_tree
+* the tree's vcd capacitor, as in the filter's top level
+xcvcd 0 vcd 0 0 sg13_lv_nmos w=40u l=10u ng=4
 vsense_ibgm ibgm1_tree ibgm1 0
 vcode6 codesrc6 0 {vdd*(floor(code/64)-2*floor(code/128))}
 rcode6 codesrc6 code6 1k

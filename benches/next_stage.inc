@@ -4,7 +4,7 @@ vnext_supply next_vdd 0 {vdd}
 xnext_bias next_iref next_idac next_vdd 0 bias
 xnext_dac next_idac next_itrim next_code6 next_code5 next_code4 next_code3 next_code2 next_code1 next_code0 next_vdd 0 dac
 xnext_tree next_iref next_itrim next_vlg next_vcp next_vzo next_vref1 next_vref3 next_vref24 next_ibcg1 next_ibcg2
-+ next_ibcg3 next_ibcg4 next_ibgm1 next_ibgm2 next_ibgm3 next_ibgm4 next_ibz1 next_ibz3 next_vdd 0 bias_tree
++ next_ibcg3 next_ibcg4 next_ibgm1 next_ibgm2 next_ibgm3 next_ibgm4 next_ibz1 next_ibz3 next_vcd next_vdd 0 bias_tree
 
 * next-stage dac at the reset code 54
 rnext_code6 next_code6 0 1k
@@ -35,3 +35,6 @@ rnext_hp_xn next_hp_xn vbench 5k
 
 * the fourth input-stage bias has no cdta here, so a diode stands in for its input
 xnext_idle next_ibcg4 next_ibcg4 0 0 sg13_lv_nmos w=3.5u l=4u ng=1
+
+* the bias chain's vcd capacitor, as in the filter's top level
+xnext_cvcd 0 next_vcd 0 0 sg13_lv_nmos w=40u l=10u ng=4

@@ -34,21 +34,19 @@ def cell_ports(netlist, cell):
     return match.group(1).split()
 
 
-def open_copy(netlist, cell, node, output, expose=False):
+def open_copy(netlist, cell, node, output):
     """A copy of cell whose device from node to output senses node on a new first pin NODEgate.
 
     An extracted cell writes that device as several lines, one for each kind of finger, and their drain
     and source may be either way round; every line is moved. Shorted dummies and MOS capacitors (drain
     on source) with their gate on the node stay, and any other device whose gate is on the node is an
-    error. expose puts an inner node on a second new pin."""
+    error."""
     match = re.search(rf"^\.subckt {cell} ([^\n]*)\n(.*?)^\.ends", netlist, re.M | re.S | re.I)
     if not match:
         raise khn.BenchError(f"no subckt {cell} in the cell netlist")
     ports = match.group(1).split()
-    if node not in ports and not expose:
+    if node not in ports:
         raise khn.BenchError(f"{cell}: {node} is not a port")
-    if node in ports and expose:
-        raise khn.BenchError(f"{cell}: {node} is already a port")
     body = []
     broken = 0
     for line in match.group(2).splitlines():
@@ -64,7 +62,7 @@ def open_copy(netlist, cell, node, output, expose=False):
         body.append(line)
     if broken == 0:
         raise khn.BenchError(f"{cell}: no device from {node} to {output}")
-    pins = [node + "gate"] + ([node] if expose else []) + ports
+    pins = [node + "gate"] + ports
     return "\n".join([f".subckt {cell}_open_{node} {' '.join(pins)}"] + body + [f".ends {cell}_open_{node}"])
 
 
@@ -85,7 +83,8 @@ def block_bench(corner, cell, node):
         f"vbench vbench 0 {khn.BENCH_LEVEL}",
         "xbias iref idac vdd 0 bias",
         "xdac idac itrim code6 code5 code4 code3 code2 code1 code0 vdd 0 dac",
-        "xtree iref itrim vlg vcp vzo vref1 vref3 vref24 ibcg1 ibcg2 ibcg3 ibcg4 ibgm1 ibgm2 ibgm3 ibgm4 ibz1 ibz3 vdd 0 bias_tree",
+        "xtree iref itrim vlg vcp vzo vref1 vref3 vref24 ibcg1 ibcg2 ibcg3 ibcg4 ibgm1 ibgm2 ibgm3 ibgm4 ibz1 ibz3 vcd vdd 0 bias_tree",
+        "xcvcd 0 vcd 0 0 sg13_lv_nmos w=40u l=10u ng=4",
     ]
     lines += khn.code_sources(khn.RESET_CODE)
     for index in range(1, 5):
@@ -112,7 +111,7 @@ def open_top(top, instance, cell, node, ports):
 
     A 0 V series source from the sensing gate's new pin (break_gate) to the node's net carries the
     voltage injection, ac 1 at first, and a current source into the node's net the current injection,
-    ac 0 at first. An inner node of the cell comes out on the net break_node."""
+    ac 0 at first."""
     lines = top.splitlines()
     hits = [index for index, line in enumerate(lines) if line.split()[:1] == [instance]]
     if len(hits) != 1:
@@ -120,12 +119,10 @@ def open_top(top, instance, cell, node, ports):
     fields = lines[hits[0]].split()
     if fields[-1] != cell or len(fields) != len(ports) + 2:
         raise khn.BenchError(f"{instance} is not a {cell} with {len(ports)} pins")
-    if node in ports:
-        net = fields[1 + ports.index(node)]
-        pins = ["break_gate"] + fields[1:-1]
-    else:
-        net = "break_node"
-        pins = ["break_gate", net] + fields[1:-1]
+    if node not in ports:
+        raise khn.BenchError(f"{cell}: {node} is not a port")
+    net = fields[1 + ports.index(node)]
+    pins = ["break_gate"] + fields[1:-1]
     lines[hits[0]] = " ".join([instance] + pins + [f"{cell}_open_{node}"])
     ends = [index for index, line in enumerate(lines) if line.split()[:2] == [".ends", "scabiquad"]]
     if len(ends) != 1:
@@ -148,7 +145,7 @@ def filter_loop(corner, netlist, top, filter_text, instance, cell, node, output)
     name = f"loop_{instance}_{node}"
     copy = os.path.join(corner.directory, f"{cell}_open_{node}.spice")
     with open(copy, "w") as handle:
-        handle.write(open_copy(netlist, cell, node, output, expose=node not in cell_ports(netlist, cell)) + "\n")
+        handle.write(open_copy(netlist, cell, node, output) + "\n")
     opened = os.path.join(corner.directory, f"scabiquad_{instance}_{node}.spice")
     with open(opened, "w") as handle:
         handle.write(open_top(top, instance, cell, node, cell_ports(netlist, cell)))

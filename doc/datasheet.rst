@@ -38,7 +38,7 @@ Bias core, trim DAC and bias tree
 
       \frac{I_{trim}}{I_{dac}} = \frac{54 + \mathrm{code}}{106}
 
-   which is 0.51 at code 0, 1.02 at the reset code 54 and 1.71 at code 127. ``bias_tree`` fans the trimmed current out to the six tails and the untrimmed and trimmed halves to the input stages, and makes the three vref lines (summer, damping stage, integrators), vcp for the PMOS cascodes and vzo for the z sources from replicas.
+   which is 0.51 at code 0, 1.02 at the reset code 54 and 1.71 at code 127. ``bias_tree`` fans the trimmed current out to the six tails and the untrimmed and trimmed halves to the input stages, and makes the three vref lines (summer, damping stage, integrators), vcp for the PMOS cascodes and vzo for the z sources from replicas. Its vcp generator (XMPS into vcd, the XMPF follower onto vcg, XMPD back to vcd) has its dominant pole on ``vcd``, a pin that takes the top level's 4 x 10u/10u NMOS gate capacitor ``xcvcd``.
 
 Trim
    The trim runs once, at 27 C and 1.2 V. The tester drives a 5 uA peak tone at 1 MHz into ``iin``, rectifies and averages the high-pass and low-pass output currents over half a tone period, one period of the rectified tone, after each code change and returns hp_gt_lp = 1 when ``|HP|`` exceeds 0.9944 ``|LP|``, which means that f0 lies below 1 MHz. The threshold, 1 - 0.6/(54 + 54), centres the search's last half step on 1 MHz for an f0 that follows the DAC current as I^0.6, the exponent it was set with. ``codes`` at tt gives about 0.68 (0.590 MHz at code 0 and 1.343 MHz at code 127, trim currents in the ratio 181 to 54), so the half step is about 13% wider than the threshold assumes.
@@ -156,7 +156,7 @@ The filter benches, the loop-break decks of ``stability`` and the SAR transient 
 Characteristics
 ---------------
 
-Each figure names the bench that made it, and every bench runs at the corner's own supply and temperature unless the row says otherwise. The filter benches simulate the four CDTAs and the benches' next-stage CDTAs from the extracted layout (Magic's extraction of ``layout/cdta.py``) and the other cells from their schematics; this view is called extracted below. Model figures come from ``khn_model`` with its parameters from block benches at the corner. The schematic view of the whole filter is no longer run at the sign-off corners, because the sign-off simulates the drawn CDTA; schematic figures at the crossings of the ranges are in the design notes. A range gives the smallest and largest value of the bench's points or samples. Rows marked open are listed in the project's pending list with their reasons. The figures come from the whole sign-off run of ``.ci/run`` on a clean clone of the commit that made the present circuit, apart from the step at slow and the three loop rows, which come from the whole run of the present project; the two runs give the same worst and best figures on every other row.
+Each figure names the bench that made it, and every bench runs at the corner's own supply and temperature unless the row says otherwise. The filter benches simulate the four CDTAs and the benches' next-stage CDTAs from the extracted layout (Magic's extraction of ``layout/cdta.py``) and the other cells from their schematics; this view is called extracted below. Model figures come from ``khn_model`` with its parameters from block benches at the corner. The schematic view of the whole filter is no longer run at the sign-off corners, because the sign-off simulates the drawn CDTA; schematic figures at the crossings of the ranges are in the design notes. A range gives the smallest and largest value of the bench's points or samples. Rows marked open are listed in the project's pending list with their reasons. The figures come from the whole sign-off run of ``.ci/run`` on a clean clone of the commit that made the short output mirrors and the phase-lead capacitors, apart from the step at slow and the smallest and the booster loop rows, which come from the whole run of the project just before the vcd capacitor, and the vcp generator row, which comes from runs of ``stability`` at each corner on the present circuit; the runs give the same worst and best figures on every row that they share, and ``q`` at tt with its 30 samples gives the same mismatch rows on the present circuit.
 
 .. list-table::
    :header-rows: 1
@@ -254,9 +254,9 @@ Each figure names the bench that made it, and every bench runs at the corner's o
    * - phase margin of the vcp generator loop, in the filter (``stability``)
      - at least 60 deg
      - extracted
-     - 24.7 (open)
-     - 21.8 (open)
-     - 35.7 (open)
+     - 82.0
+     - 84.3
+     - 78.8
    * - start-up settling (``startup``, ramps of 1 us and 1 ms)
      - at most 20 us
      - extracted

@@ -161,8 +161,8 @@ The first whole circuit met its rows at tt only. An outside reader characterised
      - Own rows ``bp_peak``, ``bp_q`` and ``bp_q_mismatch``.
    * - C11
      - serious
-     - Lead capacitors and the 1 pF source left booster loops at 20 to 35 degrees in the filter, the vcp generator at 22 to 36.
-     - Open. Booster loops after three attempts, the vcd capacitor until the Q rows have margin.
+     - Lead capacitors and the 1 pF source left booster loops at 20 to 35 degrees, the vcp generator at 22 to 36.
+     - vcd capacitor last in the top level: vcp 79 to 84 degrees. Booster loops open, three attempts.
      - Rows ``stability``, ``booster_loops``, ``vcp_loop``.
 
 .. list-table::

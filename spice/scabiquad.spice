@@ -6,7 +6,7 @@
 * bias, trim dac and distribution
 xbias iref idac vdd vss bias
 xdac idac itrim code6 code5 code4 code3 code2 code1 code0 vdd vss dac
-xtree iref itrim vlg vcp vzo vref1 vref3 vref24 ibcg1 ibcg2 ibcg3 ibcg4 ibgm1 ibgm2 ibgm3 ibgm4 ibz1 ibz3 vdd vss bias_tree
+xtree iref itrim vlg vcp vzo vref1 vref3 vref24 ibcg1 ibcg2 ibcg3 ibcg4 ibgm1 ibgm2 ibgm3 ibgm4 ibz1 ibz3 vcd vdd vss bias_tree
 
 * summer: hp = -(iin - lp' - bp'), z loaded by 1/g
 xsummer iin sum_n z1 int1_p hp vlg vcp vzo ibcg1 ibgm1 vref1 vdd vss cdta
@@ -47,4 +47,9 @@ cw_iin iin vss 10f
 cw_lp lp vss 10f
 cw_bp bp vss 10f
 cw_hp hp vss 10f
+cw_vcd vcd vss 5f
+
+* vcp generator's dominant pole, 4 x 10u/10u of gate on vcd, far under the vcg pole; last in the netlist,
+* as mismatch offsets are drawn in netlist order and the devices above keep theirs
+xcvcd vss vcd vss vss sg13_lv_nmos w=40u l=10u ng=4
 .ends scabiquad

@@ -63,8 +63,8 @@ X208 n n n vss sg13_lv_nmos w=3.5u l=4u
     assert "X197 p p p qo" in text and "X208 n n n vss" in text
 
 
-def test_open_copy_exposes_an_inner_node_and_keeps_capacitors(stability):
-    netlist = """.subckt bias_tree itrim vcp vdd vss
+def test_open_copy_keeps_capacitors_and_refuses_an_inner_node(stability):
+    netlist = """.subckt bias_tree itrim vcp vcd vdd vss
 XMPS vcd itrim vdd vdd sg13_lv_pmos w=1u l=1u
 XMPD vcd vcg vss vss sg13_lv_nmos w=1u l=1u
 XMPF vdd vcd vcg vss sg13_lv_nmos w=1u l=1u
@@ -72,13 +72,12 @@ XCVCD vss vcd vss vss sg13_lv_nmos w=1u l=1u
 XMP0 vcp vcg vss vss sg13_lv_nmos w=1u l=1u
 .ends
 """
-    text = stability.open_copy(netlist, "bias_tree", "vcd", "vcg", expose=True)
-    assert text.startswith(".subckt bias_tree_open_vcd vcdgate vcd itrim vcp vdd vss")
+    text = stability.open_copy(netlist, "bias_tree", "vcd", "vcg")
+    assert text.startswith(".subckt bias_tree_open_vcd vcdgate itrim vcp vcd vdd vss")
     assert "XMPF vdd vcdgate vcg vss" in text and "XCVCD vss vcd vss vss" in text
+    assert "XMPS vcd itrim" in text and "XMPD vcd vcg" in text
     with pytest.raises(khn.BenchError):
-        stability.open_copy(netlist, "bias_tree", "vcd", "vcg")
-    with pytest.raises(khn.BenchError):
-        stability.open_copy(netlist, "bias_tree", "vcp", "vcp", expose=True)
+        stability.open_copy(netlist, "bias_tree", "vcg", "vcp")
 
 
 TOP = """.subckt scabiquad iin lp vdd vss
@@ -95,10 +94,9 @@ def test_open_top_breaks_a_port_net(stability):
     assert "xtree itrim vcp vdd vss bias_tree" in text
 
 
-def test_open_top_breaks_an_inner_node(stability):
-    text = stability.open_top(TOP, "xtree", "bias_tree", "vcd", ["itrim", "vcp", "vdd", "vss"])
-    assert "xtree break_gate break_node itrim vcp vdd vss bias_tree_open_vcd" in text
-    assert "vinject break_gate break_node dc 0 ac 1" in text
+def test_open_top_refuses_an_inner_node(stability):
+    with pytest.raises(khn.BenchError):
+        stability.open_top(TOP, "xtree", "bias_tree", "vcd", ["itrim", "vcp", "vdd", "vss"])
 
 
 def test_open_top_refuses_a_wrong_instance(stability):

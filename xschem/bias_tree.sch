@@ -350,7 +350,9 @@ T {0.348 V} 3710 -292 0 0 0.2 0.2 {}
 N 4060 -880 4020 -880 {lab=itrim}
 N 4100 -910 4100 -1000 {lab=vdd}
 N 4100 -880 4160 -880 {lab=vdd}
-N 4100 -850 4100 -480 {lab=vcd}
+N 4100 -850 4100 -700 {lab=vcd}
+N 4100 -700 4100 -480 {lab=vcd}
+N 4040 -700 4100 -700 {lab=vcd}
 N 4100 -480 4100 -190 {lab=vcd}
 N 4100 -480 4240 -480 {lab=vcd}
 N 4100 -130 4100 0 {lab=vss}
@@ -370,6 +372,10 @@ C {sg13g2_pr/rhigh.sym} 4360 -270 0 0 {name=RPF w=0.5u l=40u model=rhigh body=vs
 C {lab_pin.sym} 4020 -880 0 0 {name=l43 sig_type=std_logic lab=itrim}
 C {lab_pin.sym} 4160 -880 0 1 {name=l44 sig_type=std_logic lab=vdd}
 C {lab_wire.sym} 4100 -600 0 0 {name=l45 sig_type=std_logic lab=vcd}
+C {iopin.sym} 4040 -700 0 1 {name=p21 lab=vcd}
+T {out to the top level's
+capacitor, the vcp loop's
+dominant pole} 3860 -680 0 0 0.2 0.2 {}
 C {lab_pin.sym} 4040 -160 0 0 {name=l46 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 4340 -480 0 1 {name=l47 sig_type=std_logic lab=vss}
 C {lab_wire.sym} 4280 -230 0 0 {name=l48 sig_type=std_logic lab=vcg}

@@ -65,6 +65,9 @@ T {ibz1} 75 134 0 1 0.2 0.2 {}
 B 5 97.5 157.5 102.5 162.5 {name=ibz3 dir=out}
 L 4 80 160 100 160 {}
 T {ibz3} 75 154 0 1 0.2 0.2 {}
+B 5 -102.5 137.5 -97.5 142.5 {name=vcd dir=inout}
+L 4 -100 140 -80 140 {}
+T {vcd} -75 134 0 0 0.2 0.2 {}
 B 5 -2.5 -202.5 2.5 -197.5 {name=vdd dir=inout}
 L 4 0 -200 0 -180 {}
 T {vdd} 0 -175 0 0 0.2 0.2 {hcenter=true}

@@ -35,7 +35,7 @@ r2 idac vss 100k
 r1 iout vdd 100k
 .ends dac
 
-.subckt bias_tree iref itrim vlg vcp vzo vref1 vref3 vref24 ibcg1 ibcg2 ibcg3 ibcg4 ibgm1 ibgm2 ibgm3 ibgm4 ibz1 ibz3 vdd vss
+.subckt bias_tree iref itrim vlg vcp vzo vref1 vref3 vref24 ibcg1 ibcg2 ibcg3 ibcg4 ibgm1 ibgm2 ibgm3 ibgm4 ibz1 ibz3 vcd vdd vss
 vvref1 vref1 vss 0.6
 vvref3 vref3 vss 0.6
 vvref24 vref24 vss 0.6
@@ -48,4 +48,5 @@ r3 ibcg4 vdd 1meg
 r4 ibgm2 vdd 1meg
 r5 ibgm3 vdd 1meg
 r6 ibgm4 vdd 1meg
+r11 vcd vss 1meg
 .ends bias_tree

@@ -53,7 +53,7 @@ rl z vref 8k
 r1 iout vdd 100k
 .ends dac
 
-.subckt bias_tree iref itrim vlg vcp vzo vref1 vref3 vref24 ibcg1 ibcg2 ibcg3 ibcg4 ibgm1 ibgm2 ibgm3 ibgm4 ibz1 ibz3 vdd vss
+.subckt bias_tree iref itrim vlg vcp vzo vref1 vref3 vref24 ibcg1 ibcg2 ibcg3 ibcg4 ibgm1 ibgm2 ibgm3 ibgm4 ibz1 ibz3 vcd vdd vss
 vvref1 vref1 vss 0.6
 vvref3 vref3 vss 0.6
 vvref24 vref24 vss 0.6
@@ -70,4 +70,5 @@ r7 ibgm3 vdd 1meg
 r8 ibgm4 vdd 1meg
 r9 ibz1 vdd 1meg
 r10 ibz3 vdd 1meg
+r11 vcd vss 1meg
 .ends bias_tree

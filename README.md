@@ -18,7 +18,7 @@ Each CDTA has regulated common-gate inputs (a booster NMOS drives each common ga
 
 ## Results
 
-The table holds every locked row of the specification and the project's own rows. The values are from the whole `signoff run` of `.ci/run` on a clean clone of the commit that made the present circuit (the short output mirrors and the phase-lead capacitors), apart from the step row at slow and the three loop rows, which come from the whole run of the present project, where `signoff/cdta.toml` signed off and `signoff/scabiquad.toml` ended open with every missed row listed in `signoff/pending`; the two runs give the same worst and best figures on every other row. Every filter figure simulates the four CDTAs and the next-stage CDTAs from the extracted layout and the other cells from their schematics; `cdta_bandwidth` is judged on Magic's extraction alone by `signoff/cdta.toml`. `model_agreement` compares the real-number model with that transistor view, `sar_bench` runs the SAR around the model, and the flow rows come from the routed SAR. A blank cell is a corner at which the row is not judged; figures in brackets are printed there but not judged. Rows not met are listed, with their reasons, in `signoff/pending`. The datasheet (`doc/datasheet.rst`) describes the design and gives every row with its view and run.
+The table holds every locked row of the specification and the project's own rows. The values are from the whole `signoff run` of `.ci/run` on a clean clone of the commit that made the short output mirrors and the phase-lead capacitors, apart from the step row at slow and the stability and booster_loops rows, which come from the whole run of the project just before the vcd capacitor, where `signoff/cdta.toml` signed off and `signoff/scabiquad.toml` ended open with every missed row listed in `signoff/pending`, and the vcp_loop row, which comes from `signoff sim` runs of `stability` at each corner on the present circuit; the runs give the same worst and best figures on every row that they share, and `q` at tt with its 30 samples gives the same mismatch rows on the present circuit. Every filter figure simulates the four CDTAs and the next-stage CDTAs from the extracted layout and the other cells from their schematics; `cdta_bandwidth` is judged on Magic's extraction alone by `signoff/cdta.toml`. `model_agreement` compares the real-number model with that transistor view, `sar_bench` runs the SAR around the model, and the flow rows come from the routed SAR. A blank cell is a corner at which the row is not judged; figures in brackets are printed there but not judged. Rows not met are listed, with their reasons, in `signoff/pending`. The datasheet (`doc/datasheet.rst`) describes the design and gives every row with its view and run.
 
 | row | limit | tt | slow | fast | met |
 |---|---|---|---|---|---|
@@ -48,7 +48,7 @@ The table holds every locked row of the specification and the project's own rows
 | vds_margin (trim_pvt, own row) | at least 50 mV | 63.2 | 49.6 | 53.8 | no |
 | summer_gain (trim_pvt, own row) | 0.99 to 1.01 | 0.992 | 1.008 | 0.976 | no |
 | booster_loops (stability, own row) | at least 60 deg | 20.0 | 19.7 | 21.6 | no |
-| vcp_loop (stability, own row) | at least 60 deg | 24.7 | 21.8 | 35.7 | no |
+| vcp_loop (stability, own row) | at least 60 deg | 82.0 | 84.3 | 78.8 | yes |
 | lp_stopband (q, own row) | at most -36 dB | -37.2 | -36.1 | -37.8 | yes |
 | f0_mismatch (q, 30 samples, own row) | -5 to 5 % | -3.97 to +2.72 | | | yes |
 | bp_peak (trim_pvt, own row) | 0.95 to 1.05 MHz | 0.994 to 1.010 | 0.974 to 1.011 | 0.997 to 1.015 | yes |
