@@ -64,7 +64,7 @@ Trim
 Model
    ``khn_model`` (SystemVerilog, real numbers) is the filter's behavioural view. Each CDTA is its p and n current gains with their lags, a z node with its own conductance and capacitance, and its x+ and x- transconductances with their lags. The z loads are g/(1 + s tau) + s C, C1 and C2 are the integrators' z-node capacitances (the placed grounded and lead cap_cmim), and each lead capacitor adds its capacitance times its z node's rate to the input path that it feeds. The DAC law is (N + code)/D, and every block figure is interpolated over the tail current from block benches at codes 0, 27, 54, 90 and 127. The block benches (``model_cdta.sp``, ``model_cap.sp``, the z loads, the DAC and the bias chain) run at the same corner, supply and temperature as the transistor run that the model is compared with, and no parameter is fitted to the whole filter. The model steps exactly on a fixed 10 ns grid (the matrix exponential of the loop equations, with the input linear between steps), and its test gives the analytic f0 and Q of an ideal biquad within 0.1% and 0.3%. The parameters are read at time zero from the file named by ``+khn_params``.
 
-   The model reads f0 1.55, 2.11 and 1.44% above the transistors at tt, slow and fast (``model``), against the specification's 2%, so the row is open at slow. The four CDTAs couple signal into each other through their shared bias lines (design notes), and no block bench of one CDTA holds that coupling yet.
+   The model reads f0 1.48, 2.19 and 1.51% above the transistors at tt, slow and fast (``model``), against the specification's 2%, so the row is open at slow. The four CDTAs couple signal into each other through their shared bias lines (design notes), and no block bench of one CDTA holds that coupling yet.
 
 Pins
 ----
@@ -156,7 +156,7 @@ The filter benches, the loop-break decks of ``stability`` and the SAR transient 
 Characteristics
 ---------------
 
-Each figure names the bench that made it, and every bench runs at the corner's own supply and temperature unless the row says otherwise. The filter benches simulate the four CDTAs and the benches' next-stage CDTAs from the extracted layout (Magic's extraction of ``layout/cdta.py``) and the other cells from their schematics; this view is called extracted below. Model figures come from ``khn_model`` with its parameters from block benches at the corner. The schematic view of the whole filter is no longer run at the sign-off corners, because the sign-off simulates the drawn CDTA; schematic figures at the crossings of the ranges are in the design notes. A range gives the smallest and largest value of the bench's points or samples. Rows marked open are listed in the project's pending list with their reasons. The figures come from the whole sign-off run of ``.ci/run`` on a clean clone of the commit that made the short output mirrors and the phase-lead capacitors, apart from the step at slow and the smallest and the booster loop rows, which come from the whole run of the project just before the vcd capacitor, and the vcp generator row, which comes from runs of ``stability`` at each corner on the present circuit; the runs give the same worst and best figures on every row that they share, and ``q`` at tt with its 30 samples gives the same mismatch rows on the present circuit.
+Each figure names the bench that made it, and every bench runs at the corner's own supply and temperature unless the row says otherwise. The filter benches simulate the four CDTAs and the benches' next-stage CDTAs from the extracted layout (Magic's extraction of ``layout/cdta.py``) and the other cells from their schematics; this view is called extracted below. Model figures come from ``khn_model`` with its parameters from block benches at the corner. The schematic view of the whole filter is no longer run at the sign-off corners, because the sign-off simulates the drawn CDTA; schematic figures at the crossings of the ranges are in the design notes. A range gives the smallest and largest value of the bench's points or samples. Rows marked open are listed in the project's pending list with their reasons. The figures come from the whole sign-off run of ``.ci/run`` on a clean clone of the present project.
 
 .. list-table::
    :header-rows: 1
@@ -236,9 +236,9 @@ Each figure names the bench that made it, and every bench runs at the corner's o
    * - model f0 against transistor f0, worst of codes 0, 54, 127 and the SAR's code (``model``)
      - -2 to 2 %
      - model and extracted
-     - +1.55
-     - +2.11 (open)
-     - +1.44
+     - +1.48
+     - +2.19 (open)
+     - +1.51
    * - smallest phase margin of the local loops (``stability``)
      - at least 60 deg
      - extracted

@@ -18,7 +18,7 @@ Each CDTA has regulated common-gate inputs (a booster NMOS drives each common ga
 
 ## Results
 
-The table holds every locked row of the specification and the project's own rows. The values are from the whole `signoff run` of `.ci/run` on a clean clone of the commit that made the short output mirrors and the phase-lead capacitors, apart from the step row at slow and the stability and booster_loops rows, which come from the whole run of the project just before the vcd capacitor, where `signoff/cdta.toml` signed off and `signoff/scabiquad.toml` ended open with every missed row listed in `signoff/pending`, and the vcp_loop row, which comes from `signoff sim` runs of `stability` at each corner on the present circuit; the runs give the same worst and best figures on every row that they share, and `q` at tt with its 30 samples gives the same mismatch rows on the present circuit. Every filter figure simulates the four CDTAs and the next-stage CDTAs from the extracted layout and the other cells from their schematics; `cdta_bandwidth` is judged on Magic's extraction alone by `signoff/cdta.toml`. `model_agreement` compares the real-number model with that transistor view, `sar_bench` runs the SAR around the model, and the flow rows come from the routed SAR. A blank cell is a corner at which the row is not judged; figures in brackets are printed there but not judged. Rows not met are listed, with their reasons, in `signoff/pending`. The datasheet (`doc/datasheet.rst`) describes the design and gives every row with its view and run.
+The table holds every locked row of the specification and the project's own rows. The values are from the whole `signoff run` of `.ci/run` on a clean clone of the present project, where `signoff/cdta.toml` signed off and `signoff/scabiquad.toml` ended open with every missed row listed in `signoff/pending`. Every filter figure simulates the four CDTAs and the next-stage CDTAs from the extracted layout and the other cells from their schematics; `cdta_bandwidth` is judged on Magic's extraction alone by `signoff/cdta.toml`. `model_agreement` compares the real-number model with that transistor view, `sar_bench` runs the SAR around the model, and the flow rows come from the routed SAR. A blank cell is a corner at which the row is not judged; figures in brackets are printed there but not judged. Rows not met are listed, with their reasons, in `signoff/pending`. The datasheet (`doc/datasheet.rst`) describes the design and gives every row with its view and run.
 
 | row | limit | tt | slow | fast | met |
 |---|---|---|---|---|---|
@@ -35,7 +35,7 @@ The table holds every locked row of the specification and the project's own rows
 | thd (thd, 100 kHz, 5 uA peak) | at most 1 % | 0.58 | 0.64 | 0.78 | yes |
 | supply (supply, code 64) | at most 0.9 mA | 0.581 | | | yes |
 | cdta_bandwidth (cdta_ac, 1.08 V, Magic's extraction) | at least 30 MHz | | 39.6 (125 C), 41.7 (-40 C) | | yes |
-| model_agreement (model, worst of codes 0, 54, 127 and the SAR's code) | -2 to 2 % | 1.55 | 2.11 | 1.44 | no |
+| model_agreement (model, worst of codes 0, 54, 127 and the SAR's code) | -2 to 2 % | 1.48 | 2.19 | 1.51 | no |
 | stability (stability) | at least 60 deg | 20.0 | 19.7 | 21.6 | no |
 | startup_time (startup) | at most 20 us | 0.45 | 0.32 | 0 (settled within the 1 us ramp) | yes |
 | startup_current (startup) | at least 1 uA | 4.03 | 2.54 | 7.65 | yes |
