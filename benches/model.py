@@ -41,7 +41,7 @@ CAPACITORS = ("xc1", "xc2", "xlead1", "xlead2", "xlead3")
 
 
 def capacitor_lines(text):
-    """The integrating and lead capacitors' instance lines of the top level, each on its own bench node."""
+    """The integrating and phase-lead capacitors' instance lines of the top level, each on its own bench node."""
     lines = []
     for name in CAPACITORS:
         match = re.search(rf"^{name}\s+\S+\s+\S+\s+(cap_cmim\b.*)$", text, re.M | re.I)
@@ -53,7 +53,7 @@ def capacitor_lines(text):
 
 def node_capacitances(capacitance):
     """Each integrator's z node holds its grounded capacitor and the phase-lead capacitors that leave it;
-    the lead capacitors end on common-gate inputs, which hold still."""
+    these capacitors end on common-gate inputs, which hold still."""
     return {
         "c1": capacitance["c1"] + capacitance["lead1"] + capacitance["lead3"],
         "c2": capacitance["c2"] + capacitance["lead2"],

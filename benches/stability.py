@@ -84,6 +84,7 @@ def block_bench(corner, cell, node):
         "xbias iref idac vdd 0 bias",
         "xdac idac itrim code6 code5 code4 code3 code2 code1 code0 vdd 0 dac",
         "xtree iref itrim vlg vcp vzo vref1 vref3 vref24 ibcg1 ibcg2 ibcg3 ibcg4 ibgm1 ibgm2 ibgm3 ibgm4 ibz1 ibz3 vcd vdd 0 bias_tree",
+        # the tree's vcd capacitor, as in the filter's top level
         "xcvcd 0 vcd 0 0 sg13_lv_nmos w=40u l=10u ng=4",
     ]
     lines += khn.code_sources(khn.RESET_CODE)

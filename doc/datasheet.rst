@@ -19,7 +19,7 @@ Filter loop
 
    and the band-pass and low-pass outputs are the high-pass current integrated once and twice. With equal transconductances and C1 = C2 = 20 pF, f0 = g/(2 pi C) and g is 125 uS at 1 MHz. The ratio gL3/g3 is 9/13 by finger count, which gives Q = 0.69.
 
-   Each x output lags its z node by its mirrors' poles, and each z load's conductance lags its own transconductor. Three phase-lead capacitors cancel that lag where it moves the response: ``xlead1`` (cap_cmim, 40 um square, 2.40 pF) from X2's z node into X4's p input, ``xlead2`` (44 um, 2.90 pF) from X4's z node into the summer's n input, and ``xlead3`` (36.2 um, 1.97 pF) from X2's z node into the summer's n input. Each adds C dVz/dt to the current into the input that it feeds, zeros near 7 to 8 f0 on the integrators and near 15 f0 on the damping path. The grounded capacitors C1 (102.09 um square) and C2 (106.76 um square) are smaller by the same area, so each integrator's z node holds 20 pF. After the trim the three outputs then share f0 and Q: at tt the low-pass Q is 0.703, the band-pass Q (peak frequency over the -3 dB bandwidth) 0.694, and the band-pass peak lies within 1% of 1 MHz (``q`` and ``trim_pvt`` at tt, extracted view). The model carries the lags and the lead capacitors from the block benches.
+   Each x output lags its z node by its mirrors' poles, and each z load's conductance lags its own transconductor. Three phase-lead capacitors cancel that lag where it moves the response: ``xlead1`` (cap_cmim, 40 um square, 2.40 pF) from X2's z node into X4's p input, ``xlead2`` (44 um, 2.90 pF) from X4's z node into the summer's n input, and ``xlead3`` (36.2 um, 1.97 pF) from X2's z node into the summer's n input. Each adds C dVz/dt to the current into the input that it feeds, zeros near 7 to 8 f0 on the integrators and near 15 f0 on the damping path. The grounded capacitors C1 (102.09 um square) and C2 (106.76 um square) are smaller by the same area, so each integrator's z node holds 20 pF. After the trim the three outputs then share f0 and Q: at tt the low-pass Q is 0.703, the band-pass Q (peak frequency over the -3 dB bandwidth) 0.694, and the band-pass peak lies within 1% of 1 MHz (``q`` and ``trim_pvt`` at tt, extracted view). The model carries the lags and the phase-lead capacitors from the block benches.
 
    f0 is the frequency at which the low-pass output lags the current entering ``iin`` by 90 degrees more than at DC, and Q is the low-pass gain at f0 over its DC gain. Both are read against the pin current.
 
@@ -149,7 +149,7 @@ The corners are tt (27 C, 1.2 V), slow (ss MOS, worst-case resistor, capacitor a
 Test conditions
 ---------------
 
-The input is a Norton source, the tone in parallel with 100 kOhm and 1 pF to a 0.3 V bench supply. Each output drives the p input of a ``cdta`` as the next filter stage, with its own z load, bias chain and supply, through a 0 V sense source. The noise estimate alone loads the outputs with noiseless 5 kOhm resistors, so that it counts the filter's own noise. Code pins come through 1 kOhm, from the SAR's bridges with 1 ns edges in ``trim`` and from static levels elsewhere. In ``trim`` the tester loads the outputs with its own 5 kOhm to 0.3 V and returns its decision to the SAR, which runs in Icarus through d_cosim. The block benches (``cdta_ac`` and the z loads' loops of ``stability``) feed the CDTA's inputs from the same Norton source and load every x output with a next-stage CDTA input. ``stability`` breaks each CDTA input's booster loop at the booster's gate and the vcp generator's loop at XMPF's gate in the whole filter at code 54, with the Norton source, the lead capacitors and the driving x outputs in place, and combines a series voltage injection and a shunt current injection at the break (Middlebrook's method).
+The input is a Norton source, the tone in parallel with 100 kOhm and 1 pF to a 0.3 V bench supply. Each output drives the p input of a ``cdta`` as the next filter stage, with its own z load, bias chain and supply, through a 0 V sense source. The noise estimate alone loads the outputs with noiseless 5 kOhm resistors, so that it counts the filter's own noise. Code pins come through 1 kOhm, from the SAR's bridges with 1 ns edges in ``trim`` and from static levels elsewhere. In ``trim`` the tester loads the outputs with its own 5 kOhm to 0.3 V and returns its decision to the SAR, which runs in Icarus through d_cosim. The block benches (``cdta_ac`` and the z loads' loops of ``stability``) feed the CDTA's inputs from the same Norton source and load every x output with a next-stage CDTA input. ``stability`` breaks each CDTA input's booster loop at the booster's gate and the vcp generator's loop at XMPF's gate in the whole filter at code 54, with the Norton source, the phase-lead capacitors and the driving x outputs in place, and combines a series voltage injection and a shunt current injection at the break (Middlebrook's method).
 
 The filter benches, the loop-break decks of ``stability`` and the SAR transient take their operating point from a 40 us pseudo-transient from rest (ngspice ``optran``), because source stepping can stop on an unstable equilibrium at ss, -40 C, 1.08 V. The 128 operating points of ``codes`` (27 C) use source stepping. The trimmed rows (``q``, ``thd``, ``trim_pvt``, ``noise``) first trim at 27 C and 1.2 V, then measure at the corner's supply and at -40 C, the corner's own temperature and 125 C, or over the nine supply and temperature points of ``trim_pvt``. ``trim`` runs the SAR in a transient at the corner's own supply and temperature.
 
@@ -350,7 +350,7 @@ Each figure names the bench that made it, and every bench runs at the corner's o
 
 Figures in brackets are printed at a corner at which the row is not judged. The slack corners of ``flow`` are the kit's slow and fast Liberty of the standard cells, each timed alone on the routed ``sar``. The noise figure is an estimate from ``.noise`` of the filter alone, whose source and load resistors are noiseless; ngspice has no periodic noise analysis.
 
-The model's records over all 128 codes and over the supply and temperature grid at each corner, too long for the sign-off, are in the records from the model (``make records``). They were made for the first output mirrors (6u/1u loads, 1u/4u sinks), without the lead capacitors and with the damping ratio at 7/13, and have not been made again for the present circuit, so none of their figures describes it.
+The model's records over all 128 codes and over the supply and temperature grid at each corner, too long for the sign-off, are in the records from the model (``make records``). They were made for the first output mirrors (6u/1u loads, 1u/4u sinks), without the phase-lead capacitors and with the damping ratio at 7/13, and have not been made again for the present circuit, so none of their figures describes it.
 
 Curves
 ------
@@ -371,7 +371,7 @@ Curves
 
    The trim in the transient at tt (``trim``): the code on the filter's pins and ``done``, with the SAR in Icarus through d_cosim and the tester's comparison in ngspice (extracted view).
 
-``make plots`` runs these benches and draws the four plots with ``doc/plots.py``. The plots shown were drawn for the first output mirrors (6u/1u loads, 1u/4u sinks), before the lead capacitors and the 9/13 damping ratio, and have not been drawn again for the present circuit; the table above holds its figures.
+``make plots`` runs these benches and draws the four plots with ``doc/plots.py``. The plots shown were drawn for the first output mirrors (6u/1u loads, 1u/4u sinks), before the phase-lead capacitors and the 9/13 damping ratio, and have not been drawn again for the present circuit; the table above holds its figures.
 
 Layout
 ------

@@ -208,7 +208,7 @@ Loop breaks in the extracted CDTA
    ``stability`` found the booster that senses each CDTA input by its schematic name, which the extracted netlist does not keep, and the extraction adds shorted dummies with their gates on p and n. The loop is now broken at every device line from the input to the booster's output (gp or gn), which are the booster's fingers in either orientation, and any other gate on the input, apart from shorted dummies, fails the bench.
 
 vcp generator loop
-   The bias tree's vcp generator (XMPS into vcd, the XMPF follower onto vcg, XMPD back to vcd) read 24.7, 21.8 and 35.7 degrees at tt, slow and fast, with both of its poles near its crossover (``stability``, extracted CDTA). A 4 x 10u/10u NMOS capacitor from vcd to vss makes vcd the dominant pole: 82.0, 84.3 and 78.8 degrees (``stability`` at each corner). Placed first inside the bias tree, it left every nominal figure as it was, but one of the 30 mismatch samples at tt read Q 0.7797 and another band-pass Q 0.6359 against 0.6363 to 0.7777 (``q`` at tt, the whole sign-off run of that circuit). The kit's mismatch offsets are drawn in netlist order, and the tree comes before the four CDTAs, so each CDTA took other offsets and the samples were other chips. The tree now brings vcd out on a pin and the capacitor, ``xcvcd``, is the top level's last device, so every device of the filter keeps its draw: the 30 samples read Q 0.6464 to 0.7722 and band-pass Q 0.6385 to 0.7655, as they did without the capacitor, with the same worst samples (``q`` at tt, 30 samples, extracted CDTA, one run on each circuit). The benches' next-stage bias chains take the same capacitor after their own devices. In the bias chain of ``model_cdta.sp`` it moved the model's parameters: at slow and code 0 the model's f0 rose from 0.46759 to 0.46798 MHz with the transistor filter's at 0.45795 MHz both times (``model`` at slow, one run on each circuit), and ``model_agreement`` now reads 1.48, 2.19 and 1.51% at tt, slow and fast against 1.55, 2.11 and 1.44% (the whole sign-off run of each circuit); the row stays open at slow.
+   The bias tree's vcp generator (XMPS into vcd, the XMPF follower onto vcg, XMPD back to vcd) read 24.7, 21.8 and 35.7 degrees at tt, slow and fast, with both of its poles near its crossover (``stability``, extracted CDTA). A 4 x 10u/10u NMOS capacitor from vcd to vss makes vcd the dominant pole: 82.0, 84.3 and 78.8 degrees (``stability`` at each corner, extracted CDTA). Placed first inside the bias tree, it left every nominal figure as it was, but one of the 30 mismatch samples at tt read Q 0.7797 and another band-pass Q 0.6359 against 0.6363 to 0.7777 (``q`` at tt, the whole sign-off run of that circuit). The kit's mismatch offsets are drawn in netlist order, and the tree comes before the four CDTAs, so each CDTA took other offsets and the samples were other chips. The tree now brings vcd out on a pin and the capacitor, ``xcvcd``, is the top level's last device, so every device of the filter keeps its draw: the 30 samples read Q 0.6464 to 0.7722 and band-pass Q 0.6385 to 0.7655, as they did without the capacitor, with the same worst samples (``q`` at tt, 30 samples, extracted CDTA, one run on each circuit). The benches' next-stage bias chains take the same capacitor after their own devices. In the bias chain of ``model_cdta.sp`` it moved the model's parameters: at slow and code 0 the model's f0 rose from 0.46759 to 0.46798 MHz with the transistor filter's at 0.45795 MHz both times (``model`` at slow, one run on each circuit), and ``model_agreement`` now reads 1.48, 2.19 and 1.51% at tt, slow and fast against 1.55, 2.11 and 1.44% (the whole sign-off run of each circuit); the row stays open at slow.
 
 Local loops in the filter (open)
    The CDTA's input booster loops were first judged in a block bench whose inputs saw 100 kOhm and nothing else. Broken where they sit in the whole filter (``stability``, Middlebrook's two injections at code 54), the summer's n input reads 20.0, 19.7 and 21.6 degrees at tt, slow and fast, X4's p input 28.2 to 31.5 and the summer's p input 34.2 to 36.1, because ``xlead2`` and ``xlead3`` put about 4.9 pF on the summer's n input, ``xlead1`` 2.4 pF on X4's p input and the Norton source 1 pF on the summer's p input. Each of these poles sits at the common gate's gm over that capacitance, below the boosters' 15 to 40 MHz crossover (extracted CDTA, one-off runs of the bench).

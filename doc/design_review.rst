@@ -162,7 +162,7 @@ The first whole circuit met its rows at tt only. An outside reader characterised
    * - C11
      - serious
      - Lead capacitors and the 1 pF source left booster loops at 20 to 35 degrees, the vcp generator at 22 to 36.
-     - vcd capacitor last in the top level: vcp 79 to 84 degrees. Booster loops open, three attempts.
+     - vcd capacitor last in the top level: vcp 79 to 84 degrees (``stability``, extracted). Booster loops open, three attempts.
      - Rows ``stability``, ``booster_loops``, ``vcp_loop``.
 
 .. list-table::
